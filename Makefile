@@ -1,0 +1,70 @@
+# ============================================================================
+# Makefile  --  build, test and sign-off of the mixing DAC
+# ============================================================================
+
+SHELL     := /bin/bash
+VENV      := .venv
+PYTHON    := $(VENV)/bin/python
+BUILD     := build
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK  := ihp-sg13g2
+
+.PHONY: all setup rtl sizing typical test signoff clean
+
+all: rtl sizing
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+# The pyenv interpreter needs HOME, so the environment is made from the system one.
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	/usr/bin/python3 -m venv $(VENV) || { apt-get update && apt-get install -y python3-venv && /usr/bin/python3 -m venv $(VENV); }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Decoder for co-simulation
+# ----------------------------------------------------------------------------
+rtl: $(BUILD)/rtl/decoder_cosim.vvp
+
+$(BUILD)/rtl/decoder_cosim.vvp: rtl/decoder.sv benches/decoder_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Generated sources and sizing tables
+# ----------------------------------------------------------------------------
+circuits/source_array.sp: circuits/make_source_array.py
+	$(PYTHON) $< --output $@
+
+sizing: $(VENV)/ready $(BUILD)/sizing/.done
+
+$(BUILD)/sizing/.done: sizing/gmid.py sizing/inverter_delay.py
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/inverter_delay.py
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Main job: the whole circuit at the typical corner
+# ----------------------------------------------------------------------------
+typical: setup rtl
+	for bench in static carrier staircase; do \
+	  signoff sim signoff/sokmix.toml $$bench --corner typical || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup rtl
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,63 @@
+* static.sp  --  DC transfer with the LO held high
+
+.include interface.inc
+
+* ----------------------------------------------------------------------------
+* LO held high, so every on cell steers into outp
+* ----------------------------------------------------------------------------
+vlo_p     lo_src_p  0        {vddd}
+vlo_n     lo_src_n  0        0
+rlo_p     lo_src_p  lo_in_p  100
+rlo_n     lo_src_n  lo_in_n  100
+
+* ----------------------------------------------------------------------------
+* Code bits from one swept step count
+* ----------------------------------------------------------------------------
+* A DC sweep starts each point from the last one's solution. The codes are
+* walked so that each step switches exactly one cell: the binary bits follow a
+* Gray code, reversed in every other block of 16, which costs far fewer Newton
+* iterations than binary counting. The post script reads the code back from the
+* bits. The quarter-step offset keeps floor() off the sweep's rounding.
+.func block(s)   {floor((s + 0.25)/16)}
+.func inner(s)   {floor(s + 0.25) - 16*block(s)}
+.func walk(s)    {block(s) - 2*floor(block(s)/2) > 0.5 ? 15 - inner(s) : inner(s)}
+.func bitof(x,k) {floor(x/2**k) - 2*floor(x/2**(k + 1))}
+.func differ(a,b) {a + b - 2*a*b}
+
+vstep     step      0        0
+btherm0   therm0   0  v = {vddd} * (block(v(step)) > 0 ? 1 : 0)
+btherm1   therm1   0  v = {vddd} * (block(v(step)) > 1 ? 1 : 0)
+btherm2   therm2   0  v = {vddd} * (block(v(step)) > 2 ? 1 : 0)
+btherm3   therm3   0  v = {vddd} * (block(v(step)) > 3 ? 1 : 0)
+btherm4   therm4   0  v = {vddd} * (block(v(step)) > 4 ? 1 : 0)
+btherm5   therm5   0  v = {vddd} * (block(v(step)) > 5 ? 1 : 0)
+btherm6   therm6   0  v = {vddd} * (block(v(step)) > 6 ? 1 : 0)
+btherm7   therm7   0  v = {vddd} * (block(v(step)) > 7 ? 1 : 0)
+btherm8   therm8   0  v = {vddd} * (block(v(step)) > 8 ? 1 : 0)
+btherm9   therm9   0  v = {vddd} * (block(v(step)) > 9 ? 1 : 0)
+btherm10  therm10  0  v = {vddd} * (block(v(step)) > 10 ? 1 : 0)
+btherm11  therm11  0  v = {vddd} * (block(v(step)) > 11 ? 1 : 0)
+btherm12  therm12  0  v = {vddd} * (block(v(step)) > 12 ? 1 : 0)
+btherm13  therm13  0  v = {vddd} * (block(v(step)) > 13 ? 1 : 0)
+btherm14  therm14  0  v = {vddd} * (block(v(step)) > 14 ? 1 : 0)
+bbin3     bin3      0  v = {vddd} * bitof(walk(v(step)), 3)
+bbin2     bin2      0  v = {vddd} * differ(bitof(walk(v(step)), 3), bitof(walk(v(step)), 2))
+bbin1     bin1      0  v = {vddd} * differ(bitof(walk(v(step)), 2), bitof(walk(v(step)), 1))
+bbin0     bin0      0  v = {vddd} * differ(bitof(walk(v(step)), 1), bitof(walk(v(step)), 0))
+
+* A shunt of 1 GOhm from every node helps the Newton steps across an off cell's
+* floating nodes. It moves the level by well under 0.001 LSB.
+.option reltol=1e-4 rshunt=1e9
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdda) v(outp) v(vddd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3)
+dc vstep 0 255 1
+
+* The outp side's current is (V(vdda) - V(outp))/R, and R cancels in LSB.
+let level = v(vdda) - v(outp)
+wrdata static.dat level v(vddd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3)
+.endc
+
+.end

@@ -1,0 +1,112 @@
+# ============================================================================
+# carrier.py  --  output power, leakage and supply power
+# ============================================================================
+
+import sys
+
+import numpy as np
+
+from post.samples import LO_HZ, LO_PERIOD, bit_names, run_folder, sample_windows
+from post.spectrum import dbm, fundamental
+from post.waveform import BadData, crossings, read_table, window
+
+SUPPLY_COLUMNS = ["v(vdda_src)", "i(vsup_a)", "v(vddd_src)", "i(vsup_d)"]
+REPLICA_COLUMNS = ["v(replica_top)", "v(replica_p)", "v(replica_n)", "i(vreplica)"]
+
+
+def load_pair_ohm(columns):
+    """Both sides of the replica load pair in series, from its own DC drop."""
+    current = -np.mean(columns["i(vreplica)"]) / 2
+    drop = 2 * np.mean(columns["v(replica_top)"]) - np.mean(columns["v(replica_p)"]) - np.mean(columns["v(replica_n)"])
+    if not current > 0 or not drop > 0:
+        raise BadData("the replica load pair carries no current")
+    return drop / current
+
+
+def edge_ps(time, value, supply, rising):
+    """Mean 20 to 80% transition time of one gate, in ps."""
+    low, high = crossings(time, value, 0.2 * supply, rising), crossings(time, value, 0.8 * supply, rising)
+    if rising:
+        pairs = [(start, min(high[high > start], default=np.nan)) for start in low]
+    else:
+        pairs = [(start, min(low[low > start], default=np.nan)) for start in high]
+    spans = [stop - start for start, stop in pairs if stop - start < LO_PERIOD / 2]
+    if len(spans) < 2:
+        raise BadData("too few gate edges in the window")
+    return float(np.mean(spans) * 1e12)
+
+
+def crossing_share(time, first, second, supply):
+    """Level at which two complementary gates cross, as a share of the supply (the lowest crossing)."""
+    difference = first - second
+    times = np.concatenate([crossings(time, difference, 0.0, True), crossings(time, difference, 0.0, False)])
+    if len(times) < 2:
+        raise BadData("the gates never cross")
+    return float(np.min(np.interp(times, time, first)) / supply)
+
+
+def figures(path, names):
+    gate_names = [name for name in names if name.startswith("v(xdut.gp_")]
+    margin_names = [name for name in names if name.startswith("margin_")]
+    if not gate_names or not margin_names:
+        raise BadData(f"{path}: no gate or margin columns")
+    columns = read_table(path, ["time", "v(clk)", "v(outp)", "v(outn)", "v(xdut.vbn)", *SUPPLY_COLUMNS,
+                                *REPLICA_COLUMNS, *bit_names(), *names])
+    time, supply = columns["time"], float(np.mean(columns["v(vddd_src)"]))
+    samples = sample_windows(columns, supply)
+    codes = [sample.code for sample in samples]
+    if 255 not in codes or 0 not in codes[codes.index(255):]:
+        raise BadData(f"{path}: the codes {codes} hold no full-code sample followed by code 0")
+    last_full = codes.index(0, codes.index(255)) - 1
+    full, leak = samples[last_full], [sample for sample in samples[last_full:] if sample.code == 0][-1]
+
+    differential = columns["v(outp)"] - columns["v(outn)"]
+    carrier = fundamental(time, differential, LO_HZ, full.start, round((full.stop - full.start) / LO_PERIOD))
+    leakage = fundamental(time, differential, LO_HZ, leak.start, round((leak.stop - leak.start) / LO_PERIOD))
+    ratio = abs(leakage) / abs(carrier)
+    code8 = abs(carrier) * 8 / 255
+
+    inside = window(time, full.start, full.stop)
+    power = columns["v(vdda_src)"] * -columns["i(vsup_a)"] + columns["v(vddd_src)"] * -columns["i(vsup_d)"]
+    first = window(time, full.start, full.start + LO_PERIOD)
+    last = window(time, full.stop - LO_PERIOD, full.stop)
+    vbn = columns["v(xdut.vbn)"]
+
+    edges = []
+    for name in gate_names:
+        twin = name.replace("gp_", "gn_")
+        if twin not in columns:
+            raise BadData(f"{path}: {name} has no twin {twin}")
+        edges.append((edge_ps(time[inside], columns[name][inside], supply, True),
+                      edge_ps(time[inside], columns[name][inside], supply, False),
+                      crossing_share(time[inside], columns[name][inside], columns[twin][inside], supply)))
+
+    return {
+        "pout_dbm": dbm(carrier, load_pair_ohm(columns)),
+        "leak_dbc": float(20 * np.log10(ratio)),
+        "leak_deg": float(np.degrees(np.arcsin(min(1.0, abs(leakage) / code8)))),
+        "power_mw": float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3),
+        "vbn_drift_mv": float(abs(np.mean(vbn[first]) - np.mean(vbn[last])) * 1e3),
+        "tail_margin_mv": float(min(np.min(columns[name][inside]) for name in margin_names) * 1e3),
+        "gate_rise_ps": max(rise for rise, _, _ in edges),
+        "gate_fall_ps": max(fall for _, fall, _ in edges),
+        "gate_cross_pct": min(share for _, _, share in edges) * 100,
+        "load_pair_ohm": load_pair_ohm(columns),
+    }
+
+
+def main():
+    try:
+        with open(run_folder() / "carrier.dat") as table:
+            names = table.readline().split()
+        found = figures(run_folder() / "carrier.dat", [name for name in names if name.startswith(("v(xdut.g", "margin_"))])
+    except (BadData, OSError) as error:
+        print(f"carrier post: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+# ============================================================================
+# staircase.py  --  AM-PM and amplitude error of the code staircase
+# ============================================================================
+
+import csv
+import sys
+
+import numpy as np
+
+from post.samples import LO_HZ, LO_PERIOD, bit_names, run_folder, sample_windows
+from post.spectrum import fundamental, phase_difference_deg
+from post.waveform import BadData, crossings, read_table, window
+
+STAIRCASE = [8, 24, 41, 57, 74, 90, 107, 123, 140, 156, 173, 189, 206, 222, 239, 255]
+
+
+def staircase_steps(samples):
+    """The last sample of each code's run along the rising staircase, and the runs after it."""
+    runs = []
+    for sample in samples:
+        if runs and runs[-1].code == sample.code:
+            runs[-1] = sample
+        else:
+            runs.append(sample)
+    codes = [sample.code for sample in runs]
+    for start in range(len(runs)):
+        if codes[start:start + len(STAIRCASE)] == STAIRCASE:
+            return runs[start:start + len(STAIRCASE)], runs[start + len(STAIRCASE):]
+    raise BadData(f"the codes {codes} hold no staircase {STAIRCASE}")
+
+
+def amplitude_error_lsb(phasors, codes, full):
+    """Largest distance of |A(code)| from the line through zero and the full-code amplitude, in its LSB."""
+    lsb = abs(full) / 255
+    return [(abs(phasor) - code * lsb) / lsb for phasor, code in zip(phasors, codes)]
+
+
+def figures(path):
+    columns = read_table(path, ["time", "v(clk)", "v(outp)", "v(outn)", "v(xdut.lo_p)", "v(lo_src_p)",
+                                "v(vddd)", "v(vddd_src)", *bit_names()])
+    time, supply = columns["time"], float(np.mean(columns["v(vddd_src)"]))
+    samples = sample_windows(columns, supply)
+    steps, after = staircase_steps(samples)
+    jumps = [sample for sample in after if sample.code != 0]
+
+    differential = columns["v(outp)"] - columns["v(outn)"]
+
+    def phasor(sample):
+        return fundamental(time, differential, LO_HZ, sample.start, round((sample.stop - sample.start) / LO_PERIOD))
+
+    stair = [phasor(sample) for sample in steps]
+    full = stair[-1]
+    phases = [phase_difference_deg(value, full) for value in stair]
+    jump = [phasor(sample) for sample in jumps]
+    errors = amplitude_error_lsb(stair + jump, [sample.code for sample in steps + jumps], full)
+
+    source = crossings(time, columns["v(lo_src_p)"], supply / 2, True)
+    buffered = crossings(time, columns["v(xdut.lo_p)"], supply / 2, True)
+    arrivals = []
+    for sample in steps:
+        edges = source[(source >= sample.start) & (source < sample.stop - LO_PERIOD / 2)]
+        delays = [buffered[buffered > edge][0] - edge for edge in edges if np.any(buffered > edge)]
+        if not delays:
+            raise BadData(f"no LO edge at code {sample.code}")
+        arrivals.append(float(np.mean(delays) * 1e12))
+    settled = window(time, steps[0].start, steps[-1].stop)
+
+    with open(run_folder() / "staircase_steps.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["code", "amplitude_v", "phase_deg", "error_lsb", "lo_arrival_ps"])
+        for index, sample in enumerate(steps + jumps):
+            writer.writerow([sample.code, f"{abs((stair + jump)[index]):.6g}",
+                             f"{phase_difference_deg((stair + jump)[index], full):.4f}", f"{errors[index]:.4f}",
+                             f"{arrivals[index]:.3f}" if index < len(steps) else ""])
+
+    return {
+        "ampm_deg": max(abs(value) for value in phases),
+        "amam_error_lsb": max(abs(value) for value in errors),
+        "amam_jump_lsb": max((abs(value) for value in errors[len(steps):]), default=0.0),
+        "phase_code8_deg": phases[0],
+        "vddd_min_v": float(np.min(columns["v(vddd)"][settled])),
+        "lo_arrival_ps": float(np.mean(arrivals)),
+        "lo_arrival_spread_ps": float(max(arrivals) - min(arrivals)),
+    }
+
+
+def main():
+    try:
+        found = figures(run_folder() / "staircase.dat")
+    except (BadData, OSError) as error:
+        print(f"staircase post: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
