@@ -53,9 +53,9 @@ $(BUILD)/sizing/.done: sizing/gmid.py sizing/inverter_delay.py
 # Main job: the whole circuit at the typical corner
 # ----------------------------------------------------------------------------
 typical: setup rtl
-	for bench in static carrier staircase; do \
-	  signoff sim signoff/sokmix.toml $$bench --corner typical || exit 1; \
-	done
+	signoff sim signoff/sokmix.toml static --corner typical --samples 0
+	signoff sim signoff/sokmix.toml carrier --corner typical
+	signoff sim signoff/sokmix.toml staircase --corner typical
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

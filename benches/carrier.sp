@@ -22,7 +22,7 @@ save v(replica_top) v(replica_p) v(replica_n) i(vreplica)
 save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3)
 save v(xdut.gp_t1) v(xdut.gn_t1) v(xdut.gp_b8) v(xdut.gn_b8) v(xdut.gp_b1) v(xdut.gn_b1)
 save v(xdut.xcell_t1.tail) v(xdut.t1) @n.xdut.xcell_t1.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t2.tail) v(xdut.t2) @n.xdut.xcell_t2.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t3.tail) v(xdut.t3) @n.xdut.xcell_t3.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t4.tail) v(xdut.t4) @n.xdut.xcell_t4.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t5.tail) v(xdut.t5) @n.xdut.xcell_t5.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t6.tail) v(xdut.t6) @n.xdut.xcell_t6.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t7.tail) v(xdut.t7) @n.xdut.xcell_t7.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t8.tail) v(xdut.t8) @n.xdut.xcell_t8.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t9.tail) v(xdut.t9) @n.xdut.xcell_t9.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t10.tail) v(xdut.t10) @n.xdut.xcell_t10.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t11.tail) v(xdut.t11) @n.xdut.xcell_t11.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t12.tail) v(xdut.t12) @n.xdut.xcell_t12.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t13.tail) v(xdut.t13) @n.xdut.xcell_t13.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t14.tail) v(xdut.t14) @n.xdut.xcell_t14.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_t15.tail) v(xdut.t15) @n.xdut.xcell_t15.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_b8.tail) v(xdut.b8) @n.xdut.xcell_b8.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_b4.tail) v(xdut.b4) @n.xdut.xcell_b4.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_b2.tail) v(xdut.b2) @n.xdut.xcell_b2.xcas.nsg13_lv_nmos[vdss] v(xdut.xcell_b1.tail) v(xdut.b1) @n.xdut.xcell_b1.xcas.nsg13_lv_nmos[vdss]
-tran 1p 33.5490n 0 4p
+tran 1p 33.9656n 0 4p
 
 * Cascode margin: tail above the array drain by more than the cascode's V_DSAT
 let margin_t1 = v(xdut.xcell_t1.tail) - v(xdut.t1) - @n.xdut.xcell_t1.xcas.nsg13_lv_nmos[vdss]

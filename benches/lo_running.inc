@@ -3,11 +3,12 @@
 * ============================================================================
 
 * Edges are 25 ps (LO) and 50 ps (clock) from 10 to 90%, so the full ramps are 1.25 times that.
-* The clock rises 100 ps after an LO rising edge and runs at LO/16.
+* The clock rises 100 ps after an LO rising edge and runs at LO/16. Its first edge
+* waits one LO cycle, so that reset is released before it.
 vlo_p     lo_src_p  0  pulse(0 {vddd} 0 {lo_ramp} {lo_ramp} {lo_period/2-lo_ramp} {lo_period})
 vlo_n     lo_src_n  0  pulse({vddd} 0 0 {lo_ramp} {lo_ramp} {lo_period/2-lo_ramp} {lo_period})
 rlo_p     lo_src_p  lo_in_p  100
 rlo_n     lo_src_n  lo_in_n  100
 
-vclk      clk_src   0  pulse(0 {vddd} {100p+lo_ramp/2-clk_ramp/2} {clk_ramp} {clk_ramp} {8*lo_period-clk_ramp} {16*lo_period})
+vclk      clk_src   0  pulse(0 {vddd} {lo_period+100p+lo_ramp/2-clk_ramp/2} {clk_ramp} {clk_ramp} {8*lo_period-clk_ramp} {16*lo_period})
 rclk      clk_src   clk  100

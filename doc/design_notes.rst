@@ -82,11 +82,14 @@ was not taken. The supply power row stays open.
 1.9 Simulation time of the static bench
 ---------------------------------------
 
-256 separate operating points took about 6.6 s each, so one sample took half an hour. A DC sweep that starts
-each code from the last solution, walking the codes so that each step switches exactly one cell (binary bits
-in Gray order, reversed in every other block of 16), and a 1 GΩ shunt on every node for the floating nodes
-of off cells, brought a sample to a few minutes. The drivers' 880 device instances still dominate the time of
-every run.
+256 separate operating points took about 6.6 s each, so one sample took half an hour. The bench now runs one
+DC sweep that starts each code from the last solution. It walks the codes so that each step switches exactly
+one cell (binary bits in Gray order, reversed in every other block of 16), and a 1 GΩ shunt on every node
+helps the Newton steps across the floating nodes of off cells. A sample still takes 2 to 7 CPU minutes,
+because each step that flips a driver takes 40 to 90 Newton iterations, some mismatch samples fall back to
+gmin stepping at several codes, and every iteration evaluates about 1,500 PSP devices, 880 of them in the
+drivers. Option changes (gmin, itl2, abstol, vntol, KLU, sub-stepped bits) were tried on 32 and 64 codes and
+none cut the iterations by more than 15%. The drivers' device count is the lever, and it is open.
 
 1.10 Transient solver
 ---------------------
@@ -94,11 +97,19 @@ every run.
 In the whole-circuit transient the default sparse solver spent 60% of the run factoring a matrix of 4,657
 equations. KLU factors it about forty times faster.
 
-1.11 Supply bounce
-------------------
+1.11 Supply current at the LO rate
+----------------------------------
 
-The first whole-circuit carrier run showed outp ringing 0.16 V above vdda, from the LO-rate supply currents
-in the bench's 0.2 nH. The top now carries 51 pF of MIM decoupling on vdda and on vddd.
+The LO-path bench showed vddd swinging from 1.150 to 1.228 V at full code behind the bench's 0.5 Ω and
+0.2 nH. The top now carries 51 pF of MIM decoupling on vdda and on vddd, which puts the resonance with the
+bond wire near 1.6 GHz.
+
+The whole-circuit carrier run still shows outp and outn swinging to 1.36 V, above vdda, and 0.55 V
+differential peak against R·I of 0.33 V, so the full-code Pout at typical (+0.28 dBm) lies 0.9 dB above the
+ideal square wave of the DC current. A block deck of one steering cell of 256 units, fed from an ideal
+current source with 0.5 pF and driven by 30 ps gate edges into the load pair, shows the same swing (0.67 to
+1.27 V at outp) with three solver settings, so it is not a solver artefact. The cause, most likely charge
+moved through the switches from the tail and source nodes at each crossing, was not isolated.
 
 1.12 Decoder in Icarus
 ----------------------
@@ -111,3 +122,20 @@ loops of continuous assignments.
 
 The machine's default kit variable names another kit, so a shell without PDK set loaded no models. The
 Makefile and the sizing scripts set PDK themselves.
+
+1.14 Switch gates at the slow corners
+-------------------------------------
+
+In the whole-circuit carrier runs at slow_cold and slow_hot the switch gates fall only to 34% and 24% of
+vddd, so each cell conducts on both sides for part of the cycle, the gates cross at 96 to 98%, and their
+20 to 80% edges are not defined. The delayed, slow fall that lifts the crossing no longer fits in half an LO
+period at the ss corners. Pout still meets its row there and the tail margin stays positive, but the driver's
+skew must track better over the corners. This is open.
+
+1.15 Early event of the code source
+-----------------------------------
+
+A reset release at 40 ps was dropped by ngspice's d_source, whose outputs then held their first values for the
+whole run, so every code read 0. The clock's first edge now comes one LO cycle later and reset is released at
+0.3 ns. The post scripts read each sample's code back from the decoder's outputs, so such a run fails instead
+of giving a figure.

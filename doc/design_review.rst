@@ -75,8 +75,9 @@ below gives each finding with its failing case, severity, the fix taken, and the
        and low when entered from 255. The rising staircase has nearly the same gain error at every step,
        which the end-point line removes, so it hides this.
      - medium
-     - The staircase bench adds code 128 entered from 255 and from a settled code 0, and counts both in
-       amam_error_lsb.
+     - Each switching cell gets a charge_comp block whose compensation channels, driven by the inverted bit,
+       absorb the charge that the cell returns to vbn and vcas. The staircase bench adds code 128 entered
+       from 255 and from a settled code 0, and counts both in amam_error_lsb.
      - staircase bench, amam_jump_lsb
    * - R11
      - The extracted RF rows would leave out the cascodes, switches and their wiring. A 20 fF wire on each

@@ -24,16 +24,14 @@ def load_pair_ohm(columns):
 
 
 def edge_ps(time, value, supply, rising):
-    """Mean 20 to 80% transition time of one gate, in ps."""
+    """Mean 20 to 80% transition time of one gate, in ps; None where the gate does not swing that far."""
     low, high = crossings(time, value, 0.2 * supply, rising), crossings(time, value, 0.8 * supply, rising)
     if rising:
         pairs = [(start, min(high[high > start], default=np.nan)) for start in low]
     else:
         pairs = [(start, min(low[low > start], default=np.nan)) for start in high]
     spans = [stop - start for start, stop in pairs if stop - start < LO_PERIOD / 2]
-    if len(spans) < 2:
-        raise BadData("too few gate edges in the window")
-    return float(np.mean(spans) * 1e12)
+    return float(np.mean(spans) * 1e12) if len(spans) >= 2 else None
 
 
 def crossing_share(time, first, second, supply):
@@ -79,7 +77,9 @@ def figures(path, names):
             raise BadData(f"{path}: {name} has no twin {twin}")
         edges.append((edge_ps(time[inside], columns[name][inside], supply, True),
                       edge_ps(time[inside], columns[name][inside], supply, False),
-                      crossing_share(time[inside], columns[name][inside], columns[twin][inside], supply)))
+                      crossing_share(time[inside], columns[name][inside], columns[twin][inside], supply),
+                      float(np.min(columns[name][inside]) / supply), float(np.max(columns[name][inside]) / supply)))
+    rises, falls = [edge[0] for edge in edges], [edge[1] for edge in edges]
 
     return {
         "pout_dbm": dbm(carrier, load_pair_ohm(columns)),
@@ -88,9 +88,11 @@ def figures(path, names):
         "power_mw": float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3),
         "vbn_drift_mv": float(abs(np.mean(vbn[first]) - np.mean(vbn[last])) * 1e3),
         "tail_margin_mv": float(min(np.min(columns[name][inside]) for name in margin_names) * 1e3),
-        "gate_rise_ps": max(rise for rise, _, _ in edges),
-        "gate_fall_ps": max(fall for _, fall, _ in edges),
-        "gate_cross_pct": min(share for _, _, share in edges) * 100,
+        "gate_rise_ps": None if None in rises else max(rises),
+        "gate_fall_ps": None if None in falls else max(falls),
+        "gate_cross_pct": min(edge[2] for edge in edges) * 100,
+        "gate_low_pct": max(edge[3] for edge in edges) * 100,
+        "gate_high_pct": min(edge[4] for edge in edges) * 100,
         "load_pair_ohm": load_pair_ohm(columns),
     }
 
@@ -104,7 +106,11 @@ def main():
         print(f"carrier post: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+        if value is None:
+            print(f"carrier post: {name} not printed, because a switch gate does not swing from 20 to 80% of vddd",
+                  file=sys.stderr)
+        else:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -165,6 +165,21 @@ def test_carrier_known_power_and_leakage(tmp_path):
     assert found["gate_cross_pct"] == pytest.approx(50.0, abs=0.5)
     assert found["gate_rise_ps"] == pytest.approx(LO_PERIOD / 20 * 1e12, abs=0.5)
     assert found["gate_fall_ps"] == pytest.approx(LO_PERIOD / 20 * 1e12, abs=0.5)
+    assert found["gate_low_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert found["gate_high_pct"] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_carrier_gate_that_never_falls_gives_no_edge(tmp_path):
+    def shallow(time):
+        columns = carrier_columns(time)
+        columns["v(xdut.gp_t1)"] = 0.3 * SUPPLY + 0.7 * columns["v(xdut.gp_t1)"]
+        return columns
+
+    codes = [0, 255, 255, 255, 0, 0]
+    write_table(tmp_path / "carrier.dat", synthetic_run(codes, lambda code: 0.4, lambda code: 0.0, shallow))
+    found = carrier.figures(tmp_path / "carrier.dat", ["v(xdut.gp_t1)", "v(xdut.gn_t1)", "margin_t1"])
+    assert found["gate_rise_ps"] is None and found["gate_fall_ps"] is None
+    assert found["gate_low_pct"] == pytest.approx(30.0, abs=0.1)
 
 
 def test_carrier_without_code_zero_fails(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 LO_PERIOD = 1 / 2.4e9
 SAMPLE = 16 * LO_PERIOD
-FIRST_EDGE = 100e-12 + 31.25e-12 / 2
+FIRST_EDGE = LO_PERIOD + 100e-12 + 31.25e-12 / 2
 
 SEQUENCES = {
     "carrier": [255, 255, 255, 0, 0],
@@ -15,9 +15,11 @@ SEQUENCES = {
 }
 
 
-# The operating point is taken with rst_n low. Reset is released and the first code set this
-# long after it, so the first clock edge already registers a code of the sequence.
-RELEASE = 40e-12
+# The operating point is taken with rst_n low. Reset is released and the first code set
+# before the first clock edge, so that edge already registers a code of the sequence.
+# d_source drops an event earlier than about 0.1 ns and then holds its outputs for the
+# whole run, so the clock's first edge comes one LO cycle later.
+RELEASE = 0.3e-9
 
 
 def vector_file(name, codes):
