@@ -20,10 +20,39 @@ gate is the AND of its cell's bit with the LO, so an off cell carries no current
 ## 1 Results
 
 The table below gives the main figures of the first cut. Every figure comes from the schematic with
-estimated wire loads (no block is drawn yet), from the run named beside it, made with `signoff sim` on this
-configuration.
+estimated wire loads, because no block is drawn yet. The runs are `signoff sim signoff/sokmix.toml carrier`
+and `... staircase` at the four corners, `... static --samples 0` at typical, and six mismatch samples at
+typical from `... static`, a run that was stopped after those six to free the machine.
 
-@@RESULTS@@
+| Figure | Typical | Worst corner | Limit | Run |
+|---|---|---|---|---|
+| Full-code output power | +0.28 dBm | -1.15 dBm (slow_hot) | at least -4 dBm | carrier |
+| Carrier leakage at code 0 | -140.5 dBc | -129.3 dBc (slow_hot) | at most -40 dBc | carrier |
+| Supply power at full code | 24.8 mW | | at most 18 mW (not met) | carrier |
+| AM-PM over the staircase | 3.23° | 3.23° (typical) | at most 8° (stretch 3°) | staircase |
+| Amplitude error over the staircase | 0.85 LSB | 2.83 LSB (slow_cold, not met) | at most 2 LSB | staircase |
+| Static DNL, nominal | 0.001 LSB | | at most 0.5 LSB | static, no mismatch |
+| Static INL, nominal | 0.067 LSB | | at most 1.0 LSB | static, no mismatch |
+| Static DNL, 6 mismatch samples | 0.10 to 0.13 LSB | | at most 0.5 LSB | static, samples 1, 5, 6, 7, 9, 13 |
+| Static INL, 6 mismatch samples | 0.14 to 0.34 LSB | | at most 1.0 LSB | static, samples 1, 5, 6, 7, 9, 13 |
+
+The design checks of the review findings come from the same runs.
+
+| Check | Typical | Other corners | Plan | Run |
+|---|---|---|---|---|
+| vbn drift over the Pout window (R1) | 0.018 mV | at most 0.058 mV | at most 1 mV | carrier |
+| Least cascode margin over an LO cycle (R2) | 144 mV | 26 mV (slow_hot), 35 mV (slow_cold) | positive | carrier |
+| Lowest crossing of gp and gn (R2) | 88.9% | 88.1% (fast_cold) | at least 85% | carrier |
+| Leakage phase at code 8 (R3) | 0.0002° | at most 0.0006° | | carrier |
+| Phase at code 8 (R3) | 2.98° | 1.89 to 2.99° | | staircase |
+| vddd minimum during the staircase (R4) | 1.187 V | 1.072 V (slow_hot) | | staircase |
+| Spread of lo_p arrival over the steps (R4) | 0.10 ps | at most 0.07 ps | | staircase |
+| Switch-gate 20 to 80% edge (R5) | 31.8 ps rise, 38.5 ps fall | not defined at slow_hot and slow_cold | at most 60 ps at slow_hot | carrier |
+| Code 128 entered from 255 and from 0 (R10) | -0.83 and +0.85 LSB | up to +2.83 LSB (slow_cold) | counted in the amplitude error | staircase |
+
+At slow_hot and slow_cold the switch gates fall only to 24% and 34% of vddd, so their 20 to 80% edges are not
+defined there; the design notes say more. The static figures with all 30 samples at each corner come from the
+CI run and are not quoted here. A figure of the extracted layout or of the model exists for no row yet.
 
 ## 2 Getting started
 
@@ -51,7 +80,26 @@ inverter-delay tables to build/sizing/.
 
 ## 3 Design
 
-@@DESIGN@@
+The unit current is 25 µA, so full scale is 255 units, 6.375 mA, into two rppd loads of 50 Ω. The blocks
+below are each one subcircuit in circuits/, and sokmix.sp joins them with estimated wire loads and 51 pF of
+MIM decoupling on each supply.
+
+| Block | Function |
+|---|---|
+| bias_gen | wide-swing cascode bias from the 100 µA reference; vbn from a 32-unit diode branch and vcas from a replica diode, each with 10 pF of MIM |
+| lo_buffer | two inverter chains with cross-coupled alignment from lo_in_p and lo_in_n to the 20 drivers |
+| cell_driver | gp = bit·lo_p and gn = bit·lo_n; with the bit low the LO edges drive a matched dummy load, so the LO load and the vddd current do not depend on the code; a fast rise and a slow fall lift the crossing of gp and gn |
+| steer_cell | cascode under an NMOS switch pair, scaled by the cell's units |
+| source_array | 256 unit sources (10 µm by 1.2 µm), each group of 16 placed common-centroid, 4 units in each quadrant |
+| charge_comp | compensation channels driven by the inverted bit, which absorb the charge that a cell returns to vbn and vcas when it turns on |
+| load_pair | two rppd resistors of 50 Ω from vdda |
+| decoder | registered binary-to-thermometer decoder in SystemVerilog; the binary bits are registered on the same edge |
+
+The charge compensation is what lets the array switch whole cells off. An off cell carries no current, so its
+units and cascode sit in triode, and turning it on returns their channel charge onto the bias lines. Without
+compensation a step from code 0 to 128 left the output 7.3 LSB high in the window where the staircase
+measures it. Each switching cell therefore drives, from its inverted bit, NMOS channels sized at a fixed share
+of its own unit and cascode area, which form as the cell turns on and take up about the same charge.
 
 ## 4 Repository
 
@@ -72,4 +120,8 @@ inverter-delay tables to build/sizing/.
 on each configuration in signoff/, and prints signoff/pending. signoff/pending lists every row that is not met
 yet, with its best figure, and every part of the specification that is not built yet.
 
-@@CI@@
+The benches' CPU time sets the length of a CI run. One static sample takes 2 to 7 CPU minutes, one staircase
+run about 42 and one carrier run about 10, measured in the runs above, so the 120 static samples, four
+staircase and four carrier runs come to about 750 CPU minutes, roughly 100 minutes on 8 cores. A whole CI
+run was started once at the end of the first cut and had not finished when that work was handed over, so
+its time is not measured yet. The aim of 30 minutes is not met, and signoff/pending says so.
