@@ -37,8 +37,8 @@ xp2p    p2    p1    vddd  vddd sg13_lv_pmos w=0.45u  l=0.13u m={slices}    $ str
 xp2n    p2    p1    vss   vss  sg13_lv_nmos w=0.25u  l=0.13u m={slices}    $ weak, fall path
 xp3n    p3    p2    vss   vss  sg13_lv_nmos w=0.7u   l=0.13u m={slices}    $ strong, rise path
 xp3p    p3    p2    vddd  vddd sg13_lv_pmos w=0.42u  l=0.13u m={slices}    $ weak, sets the crossing near 90%
-xp4p    gp    p3    vddd  vddd sg13_lv_pmos w=1.6u   l=0.13u m={slices}    $ rise 48 ps at slow_hot
-xp4n    gp    p3    vss   vss  sg13_lv_nmos w=0.95u  l=0.13u m={slices}    $ fall 57 ps at slow_hot
+xp4p    gp    p3    vddd  vddd sg13_lv_pmos w=1.6u   l=0.13u m={slices}    $ rise 32 ps at typical in the whole circuit
+xp4n    gp    p3    vss   vss  sg13_lv_nmos w=0.95u  l=0.13u m={slices}    $ slow fall, gp and gn cross at 89% at typical
 xppad   vss   gp    vss   vss  sg13_lv_nmos w={w_pad} l=0.13u              $ tops load up to whole slices
 
 * dummy chain
@@ -68,8 +68,8 @@ xn2p    n2    n1    vddd  vddd sg13_lv_pmos w=0.45u  l=0.13u m={slices}    $ str
 xn2n    n2    n1    vss   vss  sg13_lv_nmos w=0.25u  l=0.13u m={slices}    $ weak, fall path
 xn3n    n3    n2    vss   vss  sg13_lv_nmos w=0.7u   l=0.13u m={slices}    $ strong, rise path
 xn3p    n3    n2    vddd  vddd sg13_lv_pmos w=0.42u  l=0.13u m={slices}    $ weak, sets the crossing near 90%
-xn4p    gn    n3    vddd  vddd sg13_lv_pmos w=1.6u   l=0.13u m={slices}    $ rise 48 ps at slow_hot
-xn4n    gn    n3    vss   vss  sg13_lv_nmos w=0.95u  l=0.13u m={slices}    $ fall 57 ps at slow_hot
+xn4p    gn    n3    vddd  vddd sg13_lv_pmos w=1.6u   l=0.13u m={slices}    $ rise 32 ps at typical in the whole circuit
+xn4n    gn    n3    vss   vss  sg13_lv_nmos w=0.95u  l=0.13u m={slices}    $ slow fall, gp and gn cross at 89% at typical
 xnpad   vss   gn    vss   vss  sg13_lv_nmos w={w_pad} l=0.13u              $ tops load up to whole slices
 
 * dummy chain

@@ -89,7 +89,8 @@ helps the Newton steps across the floating nodes of off cells. A sample still ta
 because each step that flips a driver takes 40 to 90 Newton iterations, some mismatch samples fall back to
 gmin stepping at several codes, and every iteration evaluates about 1,500 PSP devices, 880 of them in the
 drivers. Option changes (gmin, itl2, abstol, vntol, KLU, sub-stepped bits) were tried on 32 and 64 codes and
-none cut the iterations by more than 15%. The drivers' device count is the lever, and it is open.
+none cut the iterations by more than 15%. A NAND-and-inverter driver of 30 devices instead of 44 ran the same
+32-code sweep only 25% faster, so a leaner driver alone will not bring a CI run near its aim. This is open.
 
 1.10 Transient solver
 ---------------------
