@@ -120,8 +120,9 @@ of its own unit and cascode area, which form as the cell turns on and take up ab
 on each configuration in signoff/, and prints signoff/pending. signoff/pending lists every row that is not met
 yet, with its best figure, and every part of the specification that is not built yet.
 
-The benches' CPU time sets the length of a CI run. One static sample takes 2 to 7 CPU minutes, one staircase
-run about 42 and one carrier run about 10, measured in the runs above, so the 120 static samples, four
-staircase and four carrier runs come to about 750 CPU minutes, roughly 100 minutes on 8 cores. A whole CI
-run was started once at the end of the first cut and had not finished when that work was handed over, so
-its time is not measured yet. The aim of 30 minutes is not met, and signoff/pending says so.
+The benches' CPU time sets the length of a CI run, and it is too long. In a whole CI run started in a fresh
+clone at the end of the first cut, with all 8 cores busy, one static sample at typical took 205 to more than
+800 s and a staircase run about 45 minutes. From those figures a whole run takes 110 to 150 minutes, at or over
+the 120-minute limit of CI and far from the aim of 30. That run had not finished when the first cut was handed
+over, so no whole-run time is measured yet. signoff/pending says so. The static bench's cost comes from the
+cell drivers, as the design notes explain.
