@@ -90,7 +90,11 @@ because each step that flips a driver takes 40 to 90 Newton iterations, some mis
 gmin stepping at several codes, and every iteration evaluates about 1,500 PSP devices, 880 of them in the
 drivers. Option changes (gmin, itl2, abstol, vntol, KLU, sub-stepped bits) were tried on 32 and 64 codes and
 none cut the iterations by more than 15%. A NAND-and-inverter driver of 30 devices instead of 44 ran the same
-32-code sweep only 25% faster, so a leaner driver alone will not bring a CI run near its aim. This is open.
+32-code sweep only 25% faster, so a leaner driver alone will not bring a CI run near its aim. In small DC
+sweeps a flip of a plain four-inverter chain of kit devices took 12.5 Newton iterations, a flip of one
+cell_driver alone 24 (and its own operating point 379, through gmin stepping), and a step of the whole circuit
+40 to 90. A driver that converges in few iterations, or a static bench that flips fewer devices, is needed.
+This is open.
 
 1.10 Transient solver
 ---------------------
