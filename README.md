@@ -21,8 +21,9 @@ gate is the AND of its cell's bit with the LO, so an off cell carries no current
 
 The table below gives the main figures of the first cut. Every figure comes from the schematic with
 estimated wire loads, because no block is drawn yet. The runs are `signoff sim signoff/sokmix.toml carrier`
-and `... staircase` at the four corners, `... static --samples 0` at typical, and six mismatch samples at
-typical from `... static`, a run that was stopped after those six to free the machine.
+and `... staircase` at the four corners and `... static --samples 0` at typical. The mismatch samples are the
+first 13 typical samples of the whole CI run described in section 5, which had not finished when the first
+cut was handed over.
 
 | Figure | Typical | Worst corner | Limit | Run |
 |---|---|---|---|---|
@@ -33,8 +34,8 @@ typical from `... static`, a run that was stopped after those six to free the ma
 | Amplitude error over the staircase | 0.85 LSB | 2.83 LSB (slow_cold, not met) | at most 2 LSB | staircase |
 | Static DNL, nominal | 0.001 LSB | | at most 0.5 LSB | static, no mismatch |
 | Static INL, nominal | 0.067 LSB | | at most 1.0 LSB | static, no mismatch |
-| Static DNL, 6 mismatch samples | 0.10 to 0.13 LSB | | at most 0.5 LSB | static, samples 1, 5, 6, 7, 9, 13 |
-| Static INL, 6 mismatch samples | 0.14 to 0.34 LSB | | at most 1.0 LSB | static, samples 1, 5, 6, 7, 9, 13 |
+| Static DNL, 13 mismatch samples | 0.10 to 0.20 LSB | | at most 0.5 LSB | CI run, samples 1 to 9, 11, 13 to 15 |
+| Static INL, 13 mismatch samples | 0.14 to 0.34 LSB | | at most 1.0 LSB | CI run, samples 1 to 9, 11, 13 to 15 |
 
 The design checks of the review findings come from the same runs.
 
@@ -51,8 +52,8 @@ The design checks of the review findings come from the same runs.
 | Code 128 entered from 255 and from 0 (R10) | -0.83 and +0.85 LSB | up to +2.83 LSB (slow_cold) | counted in the amplitude error | staircase |
 
 At slow_hot and slow_cold the switch gates fall only to 24% and 34% of vddd, so their 20 to 80% edges are not
-defined there; the design notes say more. The static figures with all 30 samples at each corner come from the
-CI run and are not quoted here. A figure of the extracted layout or of the model exists for no row yet.
+defined there; the design notes say more. The static figures of all 30 samples at each corner need a whole CI run,
+and none has finished yet. A figure of the extracted layout or of the model exists for no row yet.
 
 ## 2 Getting started
 
