@@ -122,8 +122,9 @@ on each configuration in signoff/, and prints signoff/pending. signoff/pending l
 yet, with its best figure, and every part of the specification that is not built yet.
 
 The benches' CPU time sets the length of a CI run, and it is too long. In a whole CI run started in a fresh
-clone at the end of the first cut, with all 8 cores busy, one static sample at typical took 205 to more than
-800 s and a staircase run about 45 minutes. From those figures a whole run takes 110 to 150 minutes, at or over
-the 120-minute limit of CI and far from the aim of 30. That run had not finished when the first cut was handed
+clone at the end of the first cut, with all 8 cores busy, a static sample took 517 s on average at typical
+(132 to 866 s) and 201 s at slow_cold, and a staircase run about 36 to 45 minutes. After 56 minutes of sign-off
+37 of the 120 static samples were done. From those figures a whole run takes about 115 minutes, at the
+120-minute limit of CI and far from the aim of 30. That run had not finished when the first cut was handed
 over, so no whole-run time is measured yet. signoff/pending says so. The static bench's cost comes from the
 cell drivers, as the design notes explain.
