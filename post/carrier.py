@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from post.samples import LO_HZ, LO_PERIOD, bit_names, run_folder, sample_windows
-from post.spectrum import dbm, fundamental
+from post.samples import LO_PERIOD, bit_names, phasor, run_folder, sample_windows
+from post.spectrum import dbm
 from post.waveform import BadData, crossings, read_table, window
 
 SUPPLY_COLUMNS = ["v(vdda_src)", "i(vsup_a)", "v(vddd_src)", "i(vsup_d)"]
@@ -59,8 +59,7 @@ def figures(path, names):
     full, leak = samples[last_full], [sample for sample in samples[last_full:] if sample.code == 0][-1]
 
     differential = columns["v(outp)"] - columns["v(outn)"]
-    carrier = fundamental(time, differential, LO_HZ, full.start, round((full.stop - full.start) / LO_PERIOD))
-    leakage = fundamental(time, differential, LO_HZ, leak.start, round((leak.stop - leak.start) / LO_PERIOD))
+    carrier, leakage = phasor(time, differential, full), phasor(time, differential, leak)
     ratio = abs(leakage) / abs(carrier)
     code8 = abs(carrier) * 8 / 255
 
@@ -80,9 +79,10 @@ def figures(path, names):
                       crossing_share(time[inside], columns[name][inside], columns[twin][inside], supply),
                       float(np.min(columns[name][inside]) / supply), float(np.max(columns[name][inside]) / supply)))
     rises, falls = [edge[0] for edge in edges], [edge[1] for edge in edges]
+    load = load_pair_ohm(columns)
 
     return {
-        "pout_dbm": dbm(carrier, load_pair_ohm(columns)),
+        "pout_dbm": dbm(carrier, load),
         "leak_dbc": float(20 * np.log10(ratio)),
         "leak_deg": float(np.degrees(np.arcsin(min(1.0, abs(leakage) / code8)))),
         "power_mw": float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3),
@@ -93,7 +93,7 @@ def figures(path, names):
         "gate_cross_pct": min(edge[2] for edge in edges) * 100,
         "gate_low_pct": max(edge[3] for edge in edges) * 100,
         "gate_high_pct": min(edge[4] for edge in edges) * 100,
-        "load_pair_ohm": load_pair_ohm(columns),
+        "load_pair_ohm": load,
     }
 
 

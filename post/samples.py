@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from post.spectrum import fundamental
 from post.waveform import BadData, crossings, rising_scale
 
 LO_HZ = 2.4e9
@@ -70,3 +71,8 @@ def sample_windows(columns, supply):
         start = stop - WINDOW_CYCLES * LO_PERIOD
         found.append(Sample(code_at(columns, time, (start + stop) / 2, supply), start, stop))
     return found
+
+
+def phasor(time, signal, sample):
+    """Fundamental of a signal over one sample's window."""
+    return fundamental(time, signal, LO_HZ, sample.start, round((sample.stop - sample.start) / LO_PERIOD))

@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from post.samples import LO_HZ, LO_PERIOD, bit_names, run_folder, sample_windows
-from post.spectrum import fundamental, phase_difference_deg
+from post.samples import LO_PERIOD, bit_names, phasor, run_folder, sample_windows
+from post.spectrum import phase_difference_deg
 from post.waveform import BadData, crossings, read_table, window
 
 STAIRCASE = [8, 24, 41, 57, 74, 90, 107, 123, 140, 156, 173, 189, 206, 222, 239, 255]
@@ -45,14 +45,11 @@ def figures(path):
 
     differential = columns["v(outp)"] - columns["v(outn)"]
 
-    def phasor(sample):
-        return fundamental(time, differential, LO_HZ, sample.start, round((sample.stop - sample.start) / LO_PERIOD))
-
-    stair = [phasor(sample) for sample in steps]
-    full = stair[-1]
-    phases = [phase_difference_deg(value, full) for value in stair]
-    jump = [phasor(sample) for sample in jumps]
-    errors = amplitude_error_lsb(stair + jump, [sample.code for sample in steps + jumps], full)
+    measured = steps + jumps
+    phasors = [phasor(time, differential, sample) for sample in measured]
+    full = phasors[len(steps) - 1]
+    phases = [phase_difference_deg(value, full) for value in phasors]
+    errors = amplitude_error_lsb(phasors, [sample.code for sample in measured], full)
 
     source = crossings(time, columns["v(lo_src_p)"], supply / 2, True)
     buffered = crossings(time, columns["v(xdut.lo_p)"], supply / 2, True)
@@ -68,13 +65,12 @@ def figures(path):
     with open(run_folder() / "staircase_steps.csv", "w", newline="") as table:
         writer = csv.writer(table)
         writer.writerow(["code", "amplitude_v", "phase_deg", "error_lsb", "lo_arrival_ps"])
-        for index, sample in enumerate(steps + jumps):
-            writer.writerow([sample.code, f"{abs((stair + jump)[index]):.6g}",
-                             f"{phase_difference_deg((stair + jump)[index], full):.4f}", f"{errors[index]:.4f}",
+        for index, sample in enumerate(measured):
+            writer.writerow([sample.code, f"{abs(phasors[index]):.6g}", f"{phases[index]:.4f}", f"{errors[index]:.4f}",
                              f"{arrivals[index]:.3f}" if index < len(steps) else ""])
 
     return {
-        "ampm_deg": max(abs(value) for value in phases),
+        "ampm_deg": max(abs(value) for value in phases[:len(steps)]),
         "amam_error_lsb": max(abs(value) for value in errors),
         "amam_jump_lsb": max((abs(value) for value in errors[len(steps):]), default=0.0),
         "phase_code8_deg": phases[0],
