@@ -45,9 +45,12 @@ bbin2     bin2      0  v = {vddd} * differ(bitof(walk(v(step)), 3), bitof(walk(v
 bbin1     bin1      0  v = {vddd} * differ(bitof(walk(v(step)), 2), bitof(walk(v(step)), 1))
 bbin0     bin0      0  v = {vddd} * differ(bitof(walk(v(step)), 1), bitof(walk(v(step)), 0))
 
-* A shunt of 1 GOhm from every node helps the Newton steps across an off cell's
-* floating nodes. It moves the level by well under 0.001 LSB.
-.option reltol=1e-4 rshunt=1e9
+* The kit's PSP model has no voltage limiting, so a step that flips a driver
+* can send its nodes far off in the first Newton iterations, and ngspice then
+* falls back to gmin stepping. A 10 MOhm shunt from every node and skipping the
+* direct first try of each fallback cut a sample's iterations by about half.
+* The shunt moves DNL and INL by about 0.01 LSB (nominal runs at four corners).
+.option reltol=1e-4 rshunt=1e7 noopiter
 
 .control
 set wr_singlescale

@@ -53,9 +53,10 @@ the corners.
 ---------------------------
 
 A NAND and inverter driver whose slow fall came from one weak PMOS let the fall run past half an LO period
-at slow_hot, where the PMOS is weakest, so gp never finished falling. The driver is now a NAND and three
-inverters in which the rising edge passes only strong devices and the falling edge only weak ones, two NMOS
-and two PMOS on each path, so the skew tracks over the corners.
+at slow_hot, where the PMOS is weakest, so gp never finished falling. A four-stage driver, in which a rising
+gate passed only strong devices and a falling gate only weak ones, was tried next. It still left the gates
+short of the rails at the ss corners (section 1.14). The driver is now a NAND and one inverter per chain, with
+no device narrower than 0.5 µm, and only the inverter's pull-down is weakened to lift the crossing (1.17).
 
 1.6 Driver delay against cell size
 ----------------------------------
@@ -74,27 +75,42 @@ It was resized from the measured currents, which leaves 0.4% at typical.
 1.8 Driver power
 ----------------
 
-The drivers draw 13 mW at typical against a plan of 6 mW. The plan assumed 0.9 pF of switch gates and no
-wire, and 60 ps edges at slow_hot force an output fanout near 2 per slice. A leaner two-stage driver reached
-about 6 mW at typical, but with it the switch gate did not fall far enough at slow_hot and slow_cold, so it
-was not taken. The supply power row stays open.
+The supply power at typical and full code is 23.5 mW against the row's 18 mW (carrier bench, schematic). The
+plan assumed 0.9 pF of switch gates and a gate capacitance of about 1.1 fF per µm of width. In the kit a
+0.13 µm gate holds about 2.5 fF per µm, so the drivers' own gates and the LO pins (about 0.5 pF on each LO
+phase, live and dummy chains together) weigh as much as the switch gates they drive. The LO buffer and the
+drivers draw about 12 mW from vddd, and the array and bias about 9.2 mW from vdda. The four-stage driver that
+came before drew 24.8 mW in all. The row stays open.
 
 1.9 Simulation time of the static bench
 ---------------------------------------
 
 256 separate operating points took about 6.6 s each, so one sample took half an hour. The bench now runs one
-DC sweep that starts each code from the last solution. It walks the codes so that each step switches exactly
-one cell (binary bits in Gray order, reversed in every other block of 16), and a 1 GΩ shunt on every node
-helps the Newton steps across the floating nodes of off cells. A sample still takes 2 to 7 CPU minutes,
-because each step that flips a driver takes 40 to 90 Newton iterations, some mismatch samples fall back to
-gmin stepping at several codes, and every iteration evaluates about 1,500 PSP devices, 880 of them in the
-drivers. Option changes (gmin, itl2, abstol, vntol, KLU, sub-stepped bits) were tried on 32 and 64 codes and
-none cut the iterations by more than 15%. A NAND-and-inverter driver of 30 devices instead of 44 ran the same
-32-code sweep only 25% faster, so a leaner driver alone will not bring a CI run near its aim. In small DC
-sweeps a flip of a plain four-inverter chain of kit devices took 12.5 Newton iterations, a flip of one
-cell_driver alone 24 (and its own operating point 379, through gmin stepping), and a step of the whole circuit
-40 to 90. A driver that converges in few iterations, or a static bench that flips fewer devices, is needed.
-This is open.
+DC sweep that starts each code from the last solution, and walks the codes so that each step switches exactly
+one cell (binary bits in Gray order, reversed in every other block of 16).
+
+With the four-stage driver a sample still took 2 to 14 CPU minutes, and the first whole CI run did not finish
+in its 120 minutes. Sweeps of 32 and 64 codes with parts of the circuit replaced by ideal sources located the
+cost. With ideal drivers a step took about 14 Newton iterations at typical and the sweep never fell back to
+gmin stepping. With a real driver it took 40 or more, and at the ss and ff corners many steps fell back to
+gmin stepping, which costs several hundred iterations each. Only the live chain that drives a switch gate
+caused the fallbacks; a dummy chain with its MOS load alone did not, and neither did the charge_comp blocks.
+The most likely reason is that the kit's PSP model has no voltage limiting (its Verilog-A source calls no
+$limit), so the first Newton iterations after a bit step can carry the NAND output and then the switch gate
+far outside the rails, and the steering cell and the shared outputs follow. The node values inside the
+iterations were not inspected.
+Sub-stepped bits, a larger itl2, node damping, KLU, other gmin-stepping settings, a pseudo-transient fallback,
+a supply ramp between codes and a transmission-gate driver were tried and did not help. Antenna diodes on the
+switch gates helped little.
+
+The driver is now a NAND and one inverter with the LO at the bottom of the NAND stack, whose middle node is
+grounded while the LO is held high, and a step at typical takes 27 iterations instead of 42. With this driver,
+a 10 MΩ shunt on every node instead of 1 GΩ brought a nominal sample, with 7 other runs on the machine, from
+109, 861, 412 and 250 s (typical, slow_cold, slow_hot, fast_cold) to 92, 317, 212 and 223 s. Skipping the
+direct first try of each fallback (noopiter) saved a further 20% in a 64-code sweep at slow_cold. The shunt
+moves DNL and INL by about 0.01 LSB: at typical the nominal run gives DNL 0.0099 and INL 0.076 LSB with it,
+against 0.0011 and 0.067 LSB with 1 GΩ. The sample times still vary by a factor of three between corners, and
+the fallbacks remain the main cost.
 
 1.10 Transient solver
 ---------------------
@@ -131,11 +147,13 @@ Makefile and the sizing scripts set PDK themselves.
 1.14 Switch gates at the slow corners
 -------------------------------------
 
-In the whole-circuit carrier runs at slow_cold and slow_hot the switch gates fall only to 34% and 24% of
-vddd, so each cell conducts on both sides for part of the cycle, the gates cross at 96 to 98%, and their
-20 to 80% edges are not defined. The delayed, slow fall that lifts the crossing no longer fits in half an LO
-period at the ss corners. Pout still meets its row there and the tail margin stays positive, but the driver's
-skew must track better over the corners. This is open.
+In the whole-circuit carrier runs of the four-stage driver at slow_cold and slow_hot the switch gates fell
+only to 34% and 24% of vddd, so each cell conducted on both sides for part of the cycle and the gates crossed
+at 96 to 98%. A block bench of the LO buffer alone showed most of the cause: its outputs swung only from 0.11
+to 0.99 V at slow_hot into 0.23 pF, because the cross-coupled inverters at the output fought every edge and
+the output stage ran at a fanout near 7. The LO buffer now has three inverting stages per phase at fanouts
+near 3.5, 3.5 and 3, with the cross-coupling only on the first two. In the whole circuit lo_p swings fully at
+every corner, and the switch gates fall to 9% of vddd at slow_cold and 12% at slow_hot.
 
 1.15 Early event of the code source
 -----------------------------------
@@ -144,3 +162,21 @@ A reset release at 40 ps was dropped by ngspice's d_source, whose outputs then h
 whole run, so every code read 0. The clock's first edge now comes one LO cycle later and reset is released at
 0.3 ns. The post scripts read each sample's code back from the decoder's outputs, so such a run fails instead
 of giving a figure.
+
+1.16 Overlapping LO phases
+--------------------------
+
+A LO buffer with cross-coupled NANDs, in which each phase could fall only after the other had risen, was tried
+as a way to lift the gate crossing with symmetric drivers. The overlap equals the loop delay, and the loop of
+two NANDs and their loads took about 85 ps at typical, so each phase stayed low for only 125 ps of its 208 ps
+half period. At typical lo_p no longer reached 0.18 V, and at ss it stopped switching. The idea was dropped.
+
+1.17 Narrow PMOS at the ss corners
+----------------------------------
+
+A two-stage driver with 0.3 µm pull-up PMOS in its NAND held the switch gates above 0.88 V at ss, because
+the kit's PMOS of that width has almost no drive there. With 0.4 µm they fell only to 0.5 V and with 0.5 µm
+to 0.24 V. All devices of the driver are now 0.5 µm wide or more, and the NAND is symmetric. The skew comes
+from the inverter's pull-down alone (0.5 µm against a 1.4 µm pull-up), which gives a crossing of 71% at
+typical and 77% at the ss corners.
+

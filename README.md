@@ -19,41 +19,40 @@ gate is the AND of its cell's bit with the LO, so an off cell carries no current
 
 ## 1 Results
 
-The table below gives the main figures of the first cut. Every figure comes from the schematic with
-estimated wire loads, because no block is drawn yet. The runs are `signoff sim signoff/sokmix.toml carrier`
-and `... staircase` at the four corners and `... static --samples 0` at typical. The mismatch samples are the
-first 13 typical samples of the whole CI run described in section 5, which had not finished when the first
-cut was handed over.
+The table below gives the main figures. Every figure comes from the schematic with estimated wire loads,
+because no block is drawn yet. The runs are `signoff sim signoff/sokmix.toml carrier` and `... staircase` at
+the four corners, and `... static --samples 0` at the four corners for the nominal static figures. The static
+figures with mismatch come from the 30 samples per corner of a whole CI run (section 5).
 
 | Figure | Typical | Worst corner | Limit | Run |
 |---|---|---|---|---|
-| Full-code output power | +0.28 dBm | -1.15 dBm (slow_hot) | at least -4 dBm | carrier |
-| Carrier leakage at code 0 | -140.5 dBc | -129.3 dBc (slow_hot) | at most -40 dBc | carrier |
-| Supply power at full code | 24.8 mW | | at most 18 mW (not met) | carrier |
-| AM-PM over the staircase | 3.23° | 3.23° (typical) | at most 8° (stretch 3°) | staircase |
-| Amplitude error over the staircase | 0.85 LSB | 2.83 LSB (slow_cold, not met) | at most 2 LSB | staircase |
-| Static DNL, nominal | 0.001 LSB | | at most 0.5 LSB | static, no mismatch |
-| Static INL, nominal | 0.067 LSB | | at most 1.0 LSB | static, no mismatch |
-| Static DNL, 13 mismatch samples | 0.10 to 0.20 LSB | | at most 0.5 LSB | CI run, samples 1 to 9, 11, 13 to 15 |
-| Static INL, 13 mismatch samples | 0.14 to 0.34 LSB | | at most 1.0 LSB | CI run, samples 1 to 9, 11, 13 to 15 |
+| Full-code output power | +0.57 dBm | -0.06 dBm (slow_hot) | at least -4 dBm | carrier |
+| Carrier leakage at code 0 | -80.5 dBc | -76.2 dBc (slow_hot) | at most -40 dBc | carrier |
+| Supply power at full code | 23.5 mW | | at most 18 mW (not met) | carrier |
+| AM-PM over the staircase | 3.41° | 4.59° (slow_cold) | at most 8° (stretch 3°) | staircase |
+| Amplitude error over the staircase | 0.73 LSB | 2.15 LSB (slow_hot, not met) | at most 2 LSB | staircase |
+| Static DNL, nominal | 0.010 LSB | 0.011 LSB (fast_cold) | at most 0.5 LSB | static, no mismatch |
+| Static INL, nominal | 0.076 LSB | 0.126 LSB (slow_hot) | at most 1.0 LSB | static, no mismatch |
+| Static DNL, 30 samples per corner | CI_DNL | | at most 0.5 LSB | CI run |
+| Static INL, 30 samples per corner | CI_INL | | at most 1.0 LSB | CI run |
 
 The design checks of the review findings come from the same runs.
 
 | Check | Typical | Other corners | Plan | Run |
 |---|---|---|---|---|
-| vbn drift over the Pout window (R1) | 0.018 mV | at most 0.058 mV | at most 1 mV | carrier |
-| Least cascode margin over an LO cycle (R2) | 144 mV | 26 mV (slow_hot), 35 mV (slow_cold) | positive | carrier |
-| Lowest crossing of gp and gn (R2) | 88.9% | 88.1% (fast_cold) | at least 85% | carrier |
-| Leakage phase at code 8 (R3) | 0.0002° | at most 0.0006° | | carrier |
-| Phase at code 8 (R3) | 2.98° | 1.89 to 2.99° | | staircase |
-| vddd minimum during the staircase (R4) | 1.187 V | 1.072 V (slow_hot) | | staircase |
-| Spread of lo_p arrival over the steps (R4) | 0.10 ps | at most 0.07 ps | | staircase |
-| Switch-gate 20 to 80% edge (R5) | 31.8 ps rise, 38.5 ps fall | not defined at slow_hot and slow_cold | at most 60 ps at slow_hot | carrier |
-| Code 128 entered from 255 and from 0 (R10) | -0.83 and +0.85 LSB | up to +2.83 LSB (slow_cold) | counted in the amplitude error | staircase |
+| vbn drift over the Pout window (R1) | 0.028 mV | at most 0.072 mV | at most 1 mV | carrier |
+| Least cascode margin over an LO cycle (R2) | 111 mV | -14 mV (slow_cold), -21 mV (slow_hot) | positive (not met) | carrier |
+| Lowest crossing of gp and gn (R2) | 70.8% | 76.6% (slow_cold), 76.9% (slow_hot) | at least 85% (not met) | carrier |
+| Leakage phase at code 8 (R3) | 0.17° | at most 0.28° | | carrier |
+| Phase at code 8 (R3) | 3.10° | 2.00 to 4.55° | | staircase |
+| vddd minimum during the staircase (R4) | 1.189 V | 1.073 V (slow_cold and slow_hot) | | staircase |
+| Spread of lo_p arrival over the steps (R4) | 0.24 ps | at most 0.13 ps | | staircase |
+| Switch-gate 20 to 80% edge (R5) | 38.4 ps rise, 50.3 ps fall | 67.0 ps rise, 87.9 ps fall (slow_hot) | at most 60 ps at slow_hot (not met) | carrier |
+| Code 128 entered from 255 and from 0 (R10) | -0.73 and +0.58 LSB | +0.26 and +2.15 LSB (slow_hot) | counted in the amplitude error | staircase |
 
-At slow_hot and slow_cold the switch gates fall only to 24% and 34% of vddd, so their 20 to 80% edges are not
-defined there; the design notes say more. The static figures of all 30 samples at each corner need a whole CI run,
-and none has finished yet. A figure of the extracted layout or of the model exists for no row yet.
+At both ss corners the staircase bows by up to 1.6 LSB at mid codes, which is most of the amplitude error
+there. The fast_cold carrier figures are from a run with the same circuit. A figure of the extracted layout or
+of the model exists for no row yet.
 
 ## 2 Getting started
 
@@ -88,8 +87,8 @@ MIM decoupling on each supply.
 | Block | Function |
 |---|---|
 | bias_gen | wide-swing cascode bias from the 100 µA reference; vbn from a 32-unit diode branch and vcas from a replica diode, each with 10 pF of MIM |
-| lo_buffer | two inverter chains with cross-coupled alignment from lo_in_p and lo_in_n to the 20 drivers |
-| cell_driver | gp = bit·lo_p and gn = bit·lo_n; with the bit low the LO edges drive a matched dummy load, so the LO load and the vddd current do not depend on the code; a fast rise and a slow fall lift the crossing of gp and gn |
+| lo_buffer | two chains of three inverters with cross-coupled alignment on the first two stages, from lo_in_p and lo_in_n to the 20 drivers |
+| cell_driver | gp = bit·lo_p and gn = bit·lo_n from a NAND and an inverter; with the bit low the LO edges drive a matched dummy chain and load, so the LO load and the vddd current do not depend on the code; a weaker pull-down in the inverter lifts the crossing of gp and gn |
 | steer_cell | cascode under an NMOS switch pair, scaled by the cell's units |
 | source_array | 256 unit sources (10 µm by 1.2 µm), each group of 16 placed common-centroid, 4 units in each quadrant |
 | charge_comp | compensation channels driven by the inverted bit, which absorb the charge that a cell returns to vbn and vcas when it turns on |
