@@ -25,7 +25,9 @@ xbit_p  bit_n bit   vddd  vddd sg13_lv_pmos w=0.45u  l=0.13u               $ sta
 * ----------------------------------------------------------------------------
 * Each chain is a NAND and an inverter. The inverter's pull-down is weaker than
 * its pull-up, so a falling gate starts later and the crossing of gp and gn
-* sits at 71 to 75% of vddd at typical and 77 to 84% at ss. No device is
+* sits near 67% of vddd at typical and 71% at slow_hot. A weaker pull-down
+* lifted the crossing but raised the staircase's amplitude error at the ss
+* corners (0.5 um gave 2.15 LSB at slow_hot, 0.45 um 2.32 LSB). No device is
 * narrower than 0.5 um, because narrower kit PMOS lose most of their drive at
 * ss and the gates then stop switching. The LO enters at the bottom of the
 * NAND stack. With the LO held high, as in the static bench, the middle node is
@@ -40,7 +42,7 @@ xp1b    p1m   lo_p  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ ris
 xp1l    p1    lo_p  vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ fall path
 xp1h    p1    bit   vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ holds the chain off
 xp2p    gp    p1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ rise 37 ps at typical into 7.1 fF of gate and wire
-xp2n    gp    p1    vss   vss  sg13_lv_nmos w=0.5u   l=0.13u m={slices}    $ fall starts later, crossing 71 to 75% at typical
+xp2n    gp    p1    vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ fall starts later, crossing 67% at typical
 xppad   vss   gp    vss   vss  sg13_lv_nmos w={w_pad} l=0.13u              $ tops the load up to whole slices
 
 * positive side, dummy
@@ -49,7 +51,7 @@ xq1b    q1m   lo_p  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ mat
 xq1l    q1    lo_p  vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches live chain
 xq1h    q1    bit_n vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches live chain
 xq2p    q2    q1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ matches live chain
-xq2n    q2    q1    vss   vss  sg13_lv_nmos w=0.5u   l=0.13u m={slices}    $ matches live chain
+xq2n    q2    q1    vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches live chain
 xqload  vss   q2    vss   vss  sg13_lv_nmos w=3u     l=0.13u m={slices}    $ charge of one slice's switch gates and wire
 
 * negative side, live
@@ -58,7 +60,7 @@ xn1b    n1m   lo_n  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ mat
 xn1l    n1    lo_n  vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches positive side
 xn1h    n1    bit   vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches positive side
 xn2p    gn    n1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ matches positive side
-xn2n    gn    n1    vss   vss  sg13_lv_nmos w=0.5u   l=0.13u m={slices}    $ matches positive side
+xn2n    gn    n1    vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches positive side
 xnpad   vss   gn    vss   vss  sg13_lv_nmos w={w_pad} l=0.13u              $ matches positive side
 
 * negative side, dummy
@@ -67,7 +69,7 @@ xr1b    r1m   lo_n  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ mat
 xr1l    r1    lo_n  vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches live chain
 xr1h    r1    bit_n vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches live chain
 xr2p    r2    r1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ matches live chain
-xr2n    r2    r1    vss   vss  sg13_lv_nmos w=0.5u   l=0.13u m={slices}    $ matches live chain
+xr2n    r2    r1    vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches live chain
 xrload  vss   r2    vss   vss  sg13_lv_nmos w=3u     l=0.13u m={slices}    $ matches xqload
 
 .ends cell_driver

@@ -75,11 +75,11 @@ It was resized from the measured currents, which leaves 0.4% at typical.
 1.8 Driver power
 ----------------
 
-The supply power at typical and full code is 23.5 mW against the row's 18 mW (carrier bench, schematic). The
-plan assumed 0.9 pF of switch gates and a gate capacitance of about 1.1 fF per µm of width. In the kit a
-0.13 µm gate holds about 2.5 fF per µm, so the drivers' own gates and the LO pins (about 0.5 pF on each LO
-phase, live and dummy chains together) weigh as much as the switch gates they drive. The LO buffer and the
-drivers draw about 12 mW from vddd, and the array and bias about 9.2 mW from vdda. The four-stage driver that
+The supply power at typical and full code is 23.7 mW against the row's 18 mW (carrier bench, schematic). The
+plan assumed 0.9 pF of switch gates. By hand estimate a 0.13 µm kit gate holds about 2.5 fF per µm of width, of which
+the oxide alone gives 2.0, so the drivers' own gates and the LO pins (about 0.5 pF on each LO phase, live and
+dummy chains together) weigh as much as the switch gates they drive. vddd supplies about 14.5 mW and vdda
+about 9.2 mW, of which 7.65 mW is the array's full-scale current. The four-stage driver that
 came before drew 24.8 mW in all. The row stays open.
 
 1.9 Simulation time of the static bench
@@ -153,7 +153,7 @@ at 96 to 98%. A block bench of the LO buffer alone showed most of the cause: its
 to 0.99 V at slow_hot into 0.23 pF, because the cross-coupled inverters at the output fought every edge and
 the output stage ran at a fanout near 7. The LO buffer now has three inverting stages per phase at fanouts
 near 3.5, 3.5 and 3, with the cross-coupling only on the first two. In the whole circuit lo_p swings fully at
-every corner, and the switch gates fall to 9% of vddd at slow_cold and 12% at slow_hot.
+every corner, and the switch gates fall to 2% of vddd at slow_cold and 4% at slow_hot.
 
 1.15 Early event of the code source
 -----------------------------------
@@ -177,6 +177,17 @@ half period. At typical lo_p no longer reached 0.18 V, and at ss it stopped swit
 A two-stage driver with 0.3 µm pull-up PMOS in its NAND held the switch gates above 0.88 V at ss, because
 the kit's PMOS of that width has almost no drive there. With 0.4 µm they fell only to 0.5 V and with 0.5 µm
 to 0.24 V. All devices of the driver are now 0.5 µm wide or more, and the NAND is symmetric. The skew comes
-from the inverter's pull-down alone (0.5 µm against a 1.4 µm pull-up), which gives a crossing of 71% at
-typical and 77% at the ss corners.
+from the inverter's pull-down alone.
+
+1.18 Gate crossing against the amplitude error
+----------------------------------------------
+
+The plan asks for a switch-gate crossing of 85% or more, so that the tail does not dip at the crossing. With
+the two-stage driver a weaker pull-down in the inverter lifts the crossing, but the staircase's amplitude
+error at the ss corners rose with it. Against a 1.4 µm pull-up, pull-downs of 0.45, 0.5 and 0.6 µm gave
+2.32, 2.15 and 1.89 LSB at slow_hot and 1.80, 1.63 and 1.36 LSB at slow_cold (staircase bench). The
+carrier bench gives a lowest crossing at slow_hot of 77% with 0.5 µm and 71% with 0.6 µm. The 0.6 µm
+pull-down is used, which meets the row at every corner with 0.11 LSB to spare at slow_hot. Its cascode margin
+at slow_hot is -41 mV, so the tail dips at each crossing, and that check stays open. Why the higher crossing
+costs linearity at the ss corners was not isolated.
 

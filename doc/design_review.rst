@@ -31,7 +31,7 @@ below gives each finding with its failing case, severity, the fix taken, and the
        cascode cuts off twice per LO cycle.
      - medium-high
      - Drivers with a fast rise and a slow fall, crossing at 85% of vddd or higher. The present driver
-       crosses at 71 to 77%, and the margin is negative at the ss corners (listed as pending).
+       crosses at 67 to 71%, and the margin is negative at the ss corners (listed as pending).
      - carrier bench, tail_margin_mv and gate_cross_pct
    * - R3
      - The code-0 phasor adds to every code. At -50 dBc it is 5.8° at code 8 in quadrature.
@@ -47,8 +47,8 @@ below gives each finding with its failing case, severity, the fix taken, and the
    * - R5
      - 40 ps switch-gate edges need about 9 mW of drivers, and the total passes 18 mW.
      - high
-     - 60 ps edges at slow_hot, within the loss line. The present driver gives 67 and 88 ps there and
-       23.5 mW in all (both listed as pending).
+     - 60 ps edges at slow_hot, within the loss line. The present driver gives 65 and 76 ps there and
+       23.7 mW in all (both listed as pending).
      - carrier bench, power_mw at typical; gate_rise_ps and gate_fall_ps at slow_hot
    * - R6
      - A unit sized at 25 °C has σ(ΔI/I) of 2.5% at -40 °C, which gives a 12 to 23% chance of one failing

@@ -26,33 +26,32 @@ figures with mismatch come from the 30 samples per corner of a whole CI run (sec
 
 | Figure | Typical | Worst corner | Limit | Run |
 |---|---|---|---|---|
-| Full-code output power | +0.57 dBm | -0.06 dBm (slow_hot) | at least -4 dBm | carrier |
-| Carrier leakage at code 0 | -80.5 dBc | -76.2 dBc (slow_hot) | at most -40 dBc | carrier |
-| Supply power at full code | 23.5 mW | | at most 18 mW (not met) | carrier |
-| AM-PM over the staircase | 3.41° | 4.59° (slow_cold) | at most 8° (stretch 3°) | staircase |
-| Amplitude error over the staircase | 0.73 LSB | 2.15 LSB (slow_hot, not met) | at most 2 LSB | staircase |
+| Full-code output power | +0.65 dBm | +0.13 dBm (slow_hot) | at least -4 dBm | carrier |
+| Carrier leakage at code 0 | -81.4 dBc | -77.3 dBc (slow_hot) | at most -40 dBc | carrier |
+| Supply power at full code | 23.7 mW | | at most 18 mW (not met) | carrier |
+| AM-PM over the staircase | 3.27° | 4.77° (slow_cold) | at most 8° (stretch 3°) | staircase |
+| Amplitude error over the staircase | 0.80 LSB | 1.89 LSB (slow_hot) | at most 2 LSB | staircase |
 | Static DNL, nominal | 0.010 LSB | 0.011 LSB (fast_cold) | at most 0.5 LSB | static, no mismatch |
 | Static INL, nominal | 0.076 LSB | 0.126 LSB (slow_hot) | at most 1.0 LSB | static, no mismatch |
-| Static DNL, 30 samples per corner | CI_DNL | | at most 0.5 LSB | CI run |
-| Static INL, 30 samples per corner | CI_INL | | at most 1.0 LSB | CI run |
+| Static DNL, 30 samples per corner | see section 5 | | at most 0.5 LSB | CI run |
+| Static INL, 30 samples per corner | see section 5 | | at most 1.0 LSB | CI run |
 
 The design checks of the review findings come from the same runs.
 
 | Check | Typical | Other corners | Plan | Run |
 |---|---|---|---|---|
-| vbn drift over the Pout window (R1) | 0.028 mV | at most 0.072 mV | at most 1 mV | carrier |
-| Least cascode margin over an LO cycle (R2) | 111 mV | -14 mV (slow_cold), -21 mV (slow_hot) | positive (not met) | carrier |
-| Lowest crossing of gp and gn (R2) | 70.8% | 76.6% (slow_cold), 76.9% (slow_hot) | at least 85% (not met) | carrier |
-| Leakage phase at code 8 (R3) | 0.17° | at most 0.28° | | carrier |
-| Phase at code 8 (R3) | 3.10° | 2.00 to 4.55° | | staircase |
+| vbn drift over the Pout window (R1) | 0.028 mV | at most 0.079 mV | at most 1 mV | carrier |
+| Least cascode margin over an LO cycle (R2) | 98 mV | -32 mV (slow_cold), -41 mV (slow_hot) | positive (not met) | carrier |
+| Lowest crossing of gp and gn (R2) | 66.8% | 67.3 to 71.3% | at least 85% (not met) | carrier |
+| Leakage phase at code 8 (R3) | 0.16° | at most 0.25° | | carrier |
+| Phase at code 8 (R3) | 2.94° | 1.94 to 4.66° | | staircase |
 | vddd minimum during the staircase (R4) | 1.189 V | 1.073 V (slow_cold and slow_hot) | | staircase |
-| Spread of lo_p arrival over the steps (R4) | 0.24 ps | at most 0.13 ps | | staircase |
-| Switch-gate 20 to 80% edge (R5) | 38.4 ps rise, 50.3 ps fall | 67.0 ps rise, 87.9 ps fall (slow_hot) | at most 60 ps at slow_hot (not met) | carrier |
-| Code 128 entered from 255 and from 0 (R10) | -0.73 and +0.58 LSB | +0.26 and +2.15 LSB (slow_hot) | counted in the amplitude error | staircase |
+| Spread of lo_p arrival over the steps (R4) | 0.22 ps | at most 0.17 ps | | staircase |
+| Switch-gate 20 to 80% edge (R5) | 39.0 ps rise, 44.0 ps fall | 64.7 ps rise, 75.5 ps fall (slow_hot) | at most 60 ps at slow_hot (not met) | carrier |
+| Code 128 entered from 255 and from 0 (R10) | -0.80 and +0.51 LSB | +0.04 and +1.89 LSB (slow_hot) | counted in the amplitude error | staircase |
 
-At both ss corners the staircase bows by up to 1.6 LSB at mid codes, which is most of the amplitude error
-there. The fast_cold carrier figures are from a run with the same circuit. A figure of the extracted layout or
-of the model exists for no row yet.
+At both ss corners the staircase bows by up to 1.4 LSB at mid codes, which is most of the amplitude
+error there. A figure of the extracted layout or of the model exists for no row yet.
 
 ## 2 Getting started
 
@@ -120,10 +119,6 @@ of its own unit and cascode area, which form as the cell turns on and take up ab
 on each configuration in signoff/, and prints signoff/pending. signoff/pending lists every row that is not met
 yet, with its best figure, and every part of the specification that is not built yet.
 
-The benches' CPU time sets the length of a CI run, and it is too long. In a whole CI run started in a fresh
-clone at the end of the first cut, with all 8 cores busy, a static sample took 517 s on average at typical
-(132 to 866 s) and 201 s at slow_cold, and a staircase run about 36 to 45 minutes. After 56 minutes of sign-off
-37 of the 120 static samples were done. From those figures a whole run takes about 115 minutes, at the
-120-minute limit of CI and far from the aim of 30. That run had not finished when the first cut was handed
-over, so no whole-run time is measured yet. signoff/pending says so. The static bench's cost comes from the
-cell drivers, as the design notes explain.
+The static bench sets the length of a CI run: 30 mismatch samples at each of four corners, each a DC sweep of
+256 codes that takes about 1.5 to 5 CPU minutes. The whole run of this circuit in a fresh clone is recorded here once it has finished. The aim of 30 minutes is not met, and
+signoff/pending says so. The design notes explain where the static bench's time goes.
