@@ -110,7 +110,10 @@ a 10 MΩ shunt on every node instead of 1 GΩ brought a nominal sample, with 7 o
 direct first try of each fallback (noopiter) saved a further 20% in a 64-code sweep at slow_cold. The shunt
 moves DNL and INL by about 0.01 LSB: at typical the nominal run gives DNL 0.0099 and INL 0.076 LSB with it,
 against 0.0011 and 0.067 LSB with 1 GΩ. The sample times still vary by a factor of three between corners, and
-the fallbacks remain the main cost.
+the fallbacks remain the main cost. In the first whole CI run of this circuit two of the 120 samples (typical
+sample 24 and slow_cold sample 28) reached one operating point only through ngspice's transient fallback,
+which signoff notes because a node may be left unsettled there. Their figures lie inside the spread of the
+other samples; the points concerned were not inspected.
 
 1.10 Transient solver
 ---------------------

@@ -33,8 +33,8 @@ figures with mismatch come from the 30 samples per corner of a whole CI run (sec
 | Amplitude error over the staircase | 0.80 LSB | 1.89 LSB (slow_hot) | at most 2 LSB | staircase |
 | Static DNL, nominal | 0.010 LSB | 0.011 LSB (fast_cold) | at most 0.5 LSB | static, no mismatch |
 | Static INL, nominal | 0.076 LSB | 0.126 LSB (slow_hot) | at most 1.0 LSB | static, no mismatch |
-| Static DNL, 30 samples per corner | see section 5 | | at most 0.5 LSB | CI run |
-| Static INL, 30 samples per corner | see section 5 | | at most 1.0 LSB | CI run |
+| Static DNL, 30 samples per corner | 0.06 to 0.23 LSB | 0.28 LSB (fast_cold) | at most 0.5 LSB | CI run of section 5 |
+| Static INL, 30 samples per corner | 0.13 to 0.43 LSB | 0.51 LSB (slow_cold) | at most 1.0 LSB | CI run of section 5 |
 
 The design checks of the review findings come from the same runs.
 
@@ -120,5 +120,5 @@ on each configuration in signoff/, and prints signoff/pending. signoff/pending l
 yet, with its best figure, and every part of the specification that is not built yet.
 
 The static bench sets the length of a CI run: 30 mismatch samples at each of four corners, each a DC sweep of
-256 codes that takes about 1.5 to 5 CPU minutes. The whole run of this circuit in a fresh clone is recorded here once it has finished. The aim of 30 minutes is not met, and
+256 codes that takes about 1.5 to 5 CPU minutes. A whole run of `.ci/run` in a fresh clone with an empty HOME took 82 minutes on 8 cores and ended SIGNOFF OPEN, with every failing row on the pending list. It ran the four staircases, the four carriers and the 120 static samples. The aim of 30 minutes is not met, and
 signoff/pending says so. The design notes explain where the static bench's time goes.
