@@ -24,15 +24,11 @@ xbit_p  bit_n bit   vddd  vddd sg13_lv_pmos w=0.45u  l=0.13u               $ sta
 * Live and dummy chains
 * ----------------------------------------------------------------------------
 * Each chain is a NAND and an inverter. The inverter's pull-down is weaker than
-* its pull-up, so a falling gate starts later and the crossing of gp and gn
-* sits near 67% of vddd at typical and 71% at slow_hot. A weaker pull-down
-* lifted the crossing but raised the staircase's amplitude error at the ss
-* corners (0.5 um gave 2.15 LSB at slow_hot, 0.45 um 2.32 LSB). No device is
-* narrower than 0.5 um, because narrower kit PMOS lose most of their drive at
-* ss and the gates then stop switching. The LO enters at the bottom of the
-* NAND stack. With the LO held high, as in the static bench, the middle node is
-* then grounded rather than floating, which at typical halves the Newton
-* iterations of a DC step that flips a cell.
+* its pull-up, so a falling gate starts later. No device is narrower than
+* 0.5 um, because narrower kit PMOS lose most of their drive at ss and the
+* gates then stop switching. The LO enters at the bottom of the NAND stack, so
+* with the LO held high the middle node is grounded rather than floating, which
+* keeps the static bench's DC sweep short.
 * With the bit low the dummy chains take the LO edges into a load of equal
 * charge, so the LO load and the vddd current stay the same at every code.
 
@@ -41,7 +37,7 @@ xp1t    p1    bit   p1m   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ ris
 xp1b    p1m   lo_p  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ rise path
 xp1l    p1    lo_p  vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ fall path
 xp1h    p1    bit   vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ holds the chain off
-xp2p    gp    p1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ rise 37 ps at typical into 7.1 fF of gate and wire
+xp2p    gp    p1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ rise 39 ps at typical into 7.1 fF of gate and wire
 xp2n    gp    p1    vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ fall starts later, crossing 67% at typical
 xppad   vss   gp    vss   vss  sg13_lv_nmos w={w_pad} l=0.13u              $ tops the load up to whole slices
 

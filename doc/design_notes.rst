@@ -56,7 +56,7 @@ A NAND and inverter driver whose slow fall came from one weak PMOS let the fall 
 at slow_hot, where the PMOS is weakest, so gp never finished falling. A four-stage driver, in which a rising
 gate passed only strong devices and a falling gate only weak ones, was tried next. It still left the gates
 short of the rails at the ss corners (section 1.14). The driver is now a NAND and one inverter per chain, with
-no device narrower than 0.5 µm, and only the inverter's pull-down is weakened to lift the crossing (1.17).
+no device narrower than 0.5 µm, and only the inverter's pull-down is weakened to lift the crossing (1.17, 1.18).
 
 1.6 Driver delay against cell size
 ----------------------------------
