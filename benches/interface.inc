@@ -36,8 +36,8 @@ xnext_n   outn      0        cparasitic c=50f
 * ----------------------------------------------------------------------------
 vreplica  replica_top 0      {vdd}
 xreplica  replica_p replica_n replica_top 0  load_pair
-ireplica_p replica_p 0       3.1875m
-ireplica_n replica_n 0       3.1875m
+ireplica_p replica_p 0       2.55m
+ireplica_n replica_n 0       2.55m
 
 * ----------------------------------------------------------------------------
 * Device under test

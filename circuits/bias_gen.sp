@@ -19,21 +19,21 @@ xfeed   yfeed  nref   vss    vss  sg13_lv_nmos w=16u   l=4u     m=2      $ half 
 xrpmos  pgate  pfeed  vss    rppd         w=1u    l=5.5u   b=0      $ 0.08 V at 50 uA, gates the PMOS cascodes
 xpdioc  pgate  pfeed  pdio   vdda sg13_lv_pmos w=40u   l=0.3u   m=2      $ 25 uA per copy, wide for V_SG at slow_cold
 xpdio   pdio   pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=2      $ 25 uA per copy, wide for V_SG at slow_cold
-xpbnc   vbn    pfeed  pbn    vdda sg13_lv_pmos w=40u   l=0.3u   m=32     $ copies xpdioc, pbn within 3 mV of pdio
-xpbn    pbn    pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=32     $ 16 times xpdio, 0.8 mA
-xpcasc  vcas   pfeed  pcas   vdda sg13_lv_pmos w=40u   l=0.3u   m=16     $ copies xpdioc
-xpcas   pcas   pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=16     $ 8 times xpdio, 0.4 mA
+xpbnc   vbn    pfeed  pbn    vdda sg13_lv_pmos w=40u   l=0.3u   m=16     $ copies xpdioc, pbn within 3 mV of pdio
+xpbn    pbn    pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=16     $ 8 times xpdio, 0.4 mA into 20 units
+xpcasc  vcas   pfeed  pcas   vdda sg13_lv_pmos w=40u   l=0.3u   m=8      $ copies xpdioc
+xpcas   pcas   pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=8      $ 4 times xpdio, 0.2 mA into 10 cascode copies
 
 * vbn diode branch
-xcasb   vbn    vcas   ybn    vss  sg13_lv_nmos w=8u    l=0.2u   m=32     $ array cascode density
-xbotb   ybn    vbn    vss    vss  sg13_lv_nmos w=10u   l=1.2u   m=32     $ 32 array units, 12 mS at slow_cold
+xcasb   vbn    vcas   ybn    vss  sg13_lv_nmos w=8u    l=0.2u   m=20     $ array cascode density
+xbotb   ybn    vbn    vss    vss  sg13_lv_nmos w=10u   l=1.2u   m=20     $ 20 array units at 20 uA, g_m 4.2 mS at slow_hot, 6.6 mS at slow_cold
 
 * vcas diode
 * The drain level is an rppd drop plus the PTAT drop of xvcasb, so that it
 * rises toward hot with the unit V_DSAT.
-xvcast  vcas   vcas   yvcas  vss  sg13_lv_nmos w=8u    l=0.2u   m=16     $ array cascode density, 0.4 mA
-xvcasb  yvcas  vcas   rvcas  vss  sg13_lv_nmos w=12u   l=2u     m=16     $ PTAT part of the drain level
-xrvcas  rvcas  vss    vss    rppd         w=4u    l=6u     b=0      $ fixed part, array drain 0.19 V at slow_cold
+xvcast  vcas   vcas   yvcas  vss  sg13_lv_nmos w=8u    l=0.2u   m=10     $ array cascode density, 20 uA per copy
+xvcasb  yvcas  vcas   rvcas  vss  sg13_lv_nmos w=12u   l=2u     m=10     $ PTAT part of the drain level
+xrvcas  rvcas  vss    vss    rppd         w=4u    l=12u    b=0      $ fixed part, array drain 0.18 V at slow_cold
 
 * decoupling
 xcbn    vbn    vss    cap_cmim     w=41u   l=41u    m=4                $ 10 pF beside the array gates

@@ -4,7 +4,7 @@
 
 .subckt load_pair outp outn vdda vss
 
-xloadp  vdda  outp  vss  rppd w=20u l=3.58u b=0  $ 50 Ohm with heads, 0.32 mA/um at 6.4 mA
+xloadp  vdda  outp  vss  rppd w=20u l=3.58u b=0  $ 50 Ohm with heads, 0.26 mA/um at 5.1 mA
 xloadn  vdda  outn  vss  rppd w=20u l=3.58u b=0  $ matches xloadp
 
 .ends load_pair

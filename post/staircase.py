@@ -46,6 +46,7 @@ def figures(path):
     differential = columns["v(outp)"] - columns["v(outn)"]
 
     measured = steps + jumps
+    entered_from = {id(later): earlier.code for earlier, later in zip(samples, samples[1:])}
     phasors = [phasor(time, differential, sample) for sample in measured]
     full = phasors[len(steps) - 1]
     phases = [phase_difference_deg(value, full) for value in phasors]
@@ -64,9 +65,9 @@ def figures(path):
 
     with open(run_folder() / "staircase_steps.csv", "w", newline="") as table:
         writer = csv.writer(table)
-        writer.writerow(["code", "amplitude_v", "phase_deg", "error_lsb", "lo_arrival_ps"])
+        writer.writerow(["code", "entered_from", "amplitude_v", "phase_deg", "error_lsb", "lo_arrival_ps"])
         for index, sample in enumerate(measured):
-            writer.writerow([sample.code, f"{abs(phasors[index]):.6g}", f"{phases[index]:.4f}", f"{errors[index]:.4f}",
+            writer.writerow([sample.code, entered_from.get(id(sample), ""), f"{abs(phasors[index]):.6g}", f"{phases[index]:.4f}", f"{errors[index]:.4f}",
                              f"{arrivals[index]:.3f}" if index < len(steps) else ""])
 
     return {
