@@ -34,12 +34,12 @@ let switch_vds_max_v = 0
 let cascode_vdg_max_v = 0
 let cascode_vds_max_v = 0
 foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b8 b4 b2 b1 d1
-  let tail = v(xdut.xcell_$cell.tail)
-  let stress = vecmax(v(outp) - v(xdut.gp_$cell))
+  let tail = v(xdut.xcell_{$cell}.tail)
+  let stress = vecmax(v(outp) - v(xdut.gp_{$cell}))
   if stress > switch_vdg_max_v
     let switch_vdg_max_v = stress
   end
-  let stress = vecmax(v(outn) - v(xdut.gn_$cell))
+  let stress = vecmax(v(outn) - v(xdut.gn_{$cell}))
   if stress > switch_vdg_max_v
     let switch_vdg_max_v = stress
   end
@@ -55,7 +55,7 @@ foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b8 b4 b2 b1 d1
   if stress > cascode_vdg_max_v
     let cascode_vdg_max_v = stress
   end
-  let stress = vecmax(tail - v(xdut.$cell))
+  let stress = vecmax(tail - v(xdut.{$cell}))
   if stress > cascode_vds_max_v
     let cascode_vds_max_v = stress
   end
