@@ -29,10 +29,10 @@ save v(xdut.gp_b4) v(xdut.gn_b4) v(xdut.gp_b2) v(xdut.gn_b2) v(xdut.gp_d1) v(xdu
 tran 1p 33.9656n 0 4p
 
 * Largest drain-gate and drain-source voltage of any switch and cascode over the run
-let switch_vdg_max_v = 0
-let switch_vds_max_v = 0
-let cascode_vdg_max_v = 0
-let cascode_vds_max_v = 0
+let switch_vdg_max_v = -10
+let switch_vds_max_v = -10
+let cascode_vdg_max_v = -10
+let cascode_vds_max_v = -10
 foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b8 b4 b2 b1 d1
   let tail = v(xdut.xcell_{$cell}.tail)
   let stress = vecmax(v(outp) - v(xdut.gp_{$cell}))
