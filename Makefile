@@ -12,7 +12,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all setup rtl sizing typical test signoff clean
+.PHONY: all setup rtl sizing typical test signoff static300 clean
 
 all: rtl sizing
 
@@ -65,6 +65,12 @@ test: setup rtl
 
 signoff: setup rtl
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Long record: 300 mismatch samples of the static bench at slow_cold
+# ----------------------------------------------------------------------------
+static300: setup rtl
+	signoff sim signoff/sokmix.toml static --corner slow_cold --samples 300
 
 clean:
 	rm -rf $(BUILD)
