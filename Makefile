@@ -63,8 +63,12 @@ typical: setup rtl
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# The configurations run side by side, each with its own log, printed in turn.
+signoff: setup rtl layout
+	mkdir -p $(BUILD)/logs
+	for config in $(CONFIGS); do signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Long record: 300 mismatch samples of the static bench at slow_cold
