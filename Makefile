@@ -12,9 +12,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all setup rtl sizing typical test signoff clean
+.PHONY: all setup rtl sizing layout typical test signoff clean
 
-all: rtl sizing
+all: rtl sizing layout
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -48,6 +48,14 @@ $(BUILD)/sizing/.done: sizing/gmid.py sizing/inverter_delay.py
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/inverter_delay.py
 	touch $@
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+layout: $(VENV)/ready $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py circuits/make_source_array.py
+	$(PYTHON) layout/core.py --output $@
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner

@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+# ============================================================================
+# core.py  --  drawn core of the DAC: unit source array
+# ============================================================================
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "circuits"))
+from make_source_array import SIZE, assign  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Layers of the kit's layer map (GDS layer, datatype)
+# ----------------------------------------------------------------------------
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+PSD     = (14, 0)
+METAL1  = (8, 0)
+VIA1    = (19, 0)
+METAL2  = (10, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+
+# ----------------------------------------------------------------------------
+# Placement (um)
+# ----------------------------------------------------------------------------
+GRID        = 0.005
+UNIT_WIDTH  = 10.0
+PITCH_X     = 11.4
+PITCH_Y     = 4.4
+TRACK_PITCH = 0.48
+BUS_PITCH   = 0.48
+CELLS       = [f"t{k}" for k in range(1, 16)] + ["b8", "b4", "b2", "b1", "d1"]
+LEFT_CELLS  = 10
+
+cell = gdstk.Cell("source_array")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def contacts(x0, y0, x1, y1, size=0.16, space=0.18, layer=CONT):
+    """Fill a region with a centred array of cuts."""
+    counts = [max(1, math.floor((extent + space) / (size + space) + 1e-6)) for extent in (x1 - x0, y1 - y0)]
+    spans = [count * (size + space) - space for count in counts]
+    left, bottom = snap(x0 + (x1 - x0 - spans[0]) / 2), snap(y0 + (y1 - y0 - spans[1]) / 2)
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            x, y = left + i * (size + space), bottom + j * (size + space)
+            box(layer, x, y, x + size, y + size)
+
+
+def via(layer, x, y):
+    box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def pin(layer, name, x0, y0, x1, y1):
+    box(PIN[layer], x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=PIN[layer][0], texttype=PIN[layer][1]))
+
+
+# ----------------------------------------------------------------------------
+# Unit source, origin at the lower left of its channel area
+# ----------------------------------------------------------------------------
+def unit(x, y, dummy):
+    box(ACTIV, x, y, x + UNIT_WIDTH, y + 1.88)
+    box(GATPOLY, x - 0.45, y + 0.34, x + UNIT_WIDTH + 0.18, y + 1.54)
+    contacts(x + 0.07, y + 0.07, x + UNIT_WIDTH - 0.07, y + 0.23)
+    contacts(x + 0.07, y + 1.65, x + UNIT_WIDTH - 0.07, y + 1.81)
+    contacts(x - 0.36, y + 0.41, x - 0.20, y + 1.47)
+    box(METAL1, x + 0.11, y + 0.02, x + UNIT_WIDTH - 0.11, y + 0.28)
+
+    # A dummy ties gate and drain to its own source strip.
+    if dummy:
+        box(METAL1, x - 0.41, y + 1.60, x + UNIT_WIDTH - 0.11, y + 1.86)
+        box(METAL1, x - 0.41, y + 0.02, x - 0.15, y + 1.86)
+    else:
+        box(METAL1, x + 0.11, y + 1.60, x + UNIT_WIDTH - 0.11, y + 1.86)
+        box(METAL1, x - 0.41, y + 0.47, x - 0.15, y + 1.41)
+        via(VIA1, x - 0.28, y + 0.94)
+        via(VIA1, x + UNIT_WIDTH / 2, y + 1.73)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--output", type=Path, default=Path("build/layout/core.gds"))
+    arguments = parser.parse_args()
+
+    nets = assign()
+    side = {net: ("left" if k < LEFT_CELLS else "right") for k, net in enumerate(CELLS)}
+    slot = {net: (k if k < LEFT_CELLS else len(CELLS) - 1 - k) for k, net in enumerate(CELLS)}
+
+    left_edge = -PITCH_X - 0.45
+    right_edge = SIZE * PITCH_X + UNIT_WIDTH + 0.65
+    bus_x = {}
+    for net in CELLS:
+        if side[net] == "left":
+            bus_x[net] = left_edge - 0.55 - BUS_PITCH * slot[net]
+        else:
+            bus_x[net] = right_edge + 0.55 + BUS_PITCH * slot[net]
+    spine_left = left_edge - 0.55 - BUS_PITCH * LEFT_CELLS - 0.6
+    spine_right = right_edge + 0.55 + BUS_PITCH * LEFT_CELLS + 0.6
+
+    # units with their dummy ring
+    for row in range(-1, SIZE + 1):
+        for column in range(-1, SIZE + 1):
+            dummy = not (0 <= row < SIZE and 0 <= column < SIZE)
+            unit(column * PITCH_X, row * PITCH_Y, dummy)
+
+    # substrate tap and vss band under every row
+    for row in range(-1, SIZE + 1):
+        y = row * PITCH_Y
+        box(ACTIV, left_edge, y - 0.60, right_edge, y - 0.30)
+        box(PSD, left_edge - 0.03, y - 0.63, right_edge + 0.03, y - 0.27)
+        contacts(left_edge + 0.07, y - 0.53, right_edge - 0.07, y - 0.37)
+        box(METAL1, spine_left - 0.3, y - 0.58, spine_right + 0.3, y + 0.28)
+        for x in (spine_left, spine_right):
+            via(VIA1, x, y - 0.15)
+
+    # vss mesh: a vertical line in every gap
+    top = SIZE * PITCH_Y + 0.28
+    bottom = -PITCH_Y - 0.58
+    for column in range(-1, SIZE + 1):
+        x = column * PITCH_X + UNIT_WIDTH + 0.5
+        box(METAL2, x - 0.15, bottom, x + 0.15, top)
+        for row in range(-1, SIZE + 1):
+            via(VIA1, x, row * PITCH_Y - 0.15)
+    for x in (spine_left, spine_right):
+        box(METAL2, x - 0.3, bottom, x + 0.3, top)
+
+    # vbn mesh: a line over every column of gates, strapped above and below
+    strap_top, strap_bottom = SIZE * PITCH_Y + 1.2, -PITCH_Y - 1.2
+    for column in range(SIZE):
+        x = column * PITCH_X - 0.28
+        box(METAL2, x - 0.12, strap_bottom - 0.3, x + 0.12, strap_top + 0.3)
+        for y in (strap_bottom, strap_top):
+            via(VIA2, x, y)
+    for y in (strap_bottom, strap_top):
+        box(METAL3, spine_left - 0.3, y - 0.3, (SIZE - 1) * PITCH_X, y + 0.3)
+
+    # drain tracks in each row, out to the group's bus at the array edge
+    bus_top = {net: None for net in CELLS}
+    for row in range(SIZE):
+        y = row * PITCH_Y
+        groups = sorted(set(nets[(row, column)] for column in range(SIZE)), key=CELLS.index)
+        for track, net in enumerate(groups):
+            track_y = y - 0.35 + TRACK_PITCH * track
+            stubs = [column * PITCH_X + UNIT_WIDTH / 2 for column in range(SIZE) if nets[(row, column)] == net]
+            for x in stubs:
+                box(METAL2, x - 0.15, min(y + 1.48, track_y - 0.16), x + 0.15, max(y + 1.98, track_y + 0.16))
+                via(VIA2, x, track_y)
+            far = max(stubs) if side[net] == "left" else min(stubs)
+            box(METAL3, min(bus_x[net], far) - 0.15, track_y - 0.12, max(bus_x[net], far) + 0.15, track_y + 0.12)
+            via(VIA2, bus_x[net], track_y)
+            bus_top[net] = max(bus_top[net] or track_y, track_y)
+
+    # group buses down to the array's lower edge
+    bus_end = strap_bottom - 0.6
+    for net in CELLS:
+        x = bus_x[net]
+        box(METAL2, x - 0.12, bus_end, x + 0.12, bus_top[net] + 0.16)
+        pin(METAL2, net, x - 0.12, bus_end, x + 0.12, bus_end + 0.3)
+    pin(METAL3, "vbn", spine_left - 0.3, strap_top - 0.3, spine_left + 0.3, strap_top + 0.3)
+    pin(METAL2, "vss", spine_left - 0.3, top - 0.6, spine_left + 0.3, top)
+
+    library = gdstk.Library("sokmix")
+    library.add(cell)
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(arguments.output)
+
+
+if __name__ == "__main__":
+    main()
