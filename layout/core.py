@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# core.py  --  drawn core of the DAC: unit source array
+# core.py  --  drawn core: unit array and steering cells
 # ============================================================================
 
 import argparse
@@ -38,8 +38,11 @@ TRACK_PITCH = 0.48
 BUS_PITCH   = 0.48
 CELLS       = [f"t{k}" for k in range(1, 16)] + ["b8", "b4", "b2", "b1", "d1"]
 LEFT_CELLS  = 10
+UNITS       = [16] * 15 + [8, 4, 2, 1, 1]
+CELL_Y      = -20.6
+SLOT_Y      = -6.6
 
-cell = gdstk.Cell("source_array")
+cell = gdstk.Cell("core")
 
 
 def snap(value):
@@ -90,6 +93,66 @@ def unit(x, y, dummy):
         box(METAL1, x - 0.41, y + 0.47, x - 0.15, y + 1.41)
         via(VIA1, x - 0.28, y + 0.94)
         via(VIA1, x + UNIT_WIDTH / 2, y + 1.73)
+
+
+# ----------------------------------------------------------------------------
+# Multi-finger device with vertical gates, origin at the lower left of Activ
+# ----------------------------------------------------------------------------
+def fingers(x, y, count, width, length, gate_x):
+    """Draws the device and returns the x of each source/drain strip's via."""
+    pitch = 0.38 + length
+    right = 0.30 + pitch * count
+    box(ACTIV, x, y, x + right, y + width)
+    box(GATPOLY, x, y - 0.72, x + right, y - 0.40)
+    contacts(x + 0.07, y - 0.64, x + right - 0.07, y - 0.48)
+    box(METAL1, x + 0.02, y - 0.69, gate_x + 0.15, y - 0.43)
+    via(VIA1, gate_x, y - 0.56)
+    strips = []
+    for j in range(count + 1):
+        left = x + 0.07 + pitch * j
+        contacts(left, y + 0.07, left + 0.16, y + width - 0.07)
+        box(METAL1, left - 0.05, y + 0.02, left + 0.21, y + width - 0.02)
+        strips.append(left + 0.08)
+        if j < count:
+            box(GATPOLY, left + 0.27, y - 0.72, left + 0.27 + length, y + width + 0.18)
+    return strips
+
+
+# ----------------------------------------------------------------------------
+# Steering cell: cascode over the switch pair, origin at the cascode's Activ
+# ----------------------------------------------------------------------------
+def steering(x, y, units, slot_y):
+    width = 0.30 + 0.58 * units
+    gate_p, gate_n, link = x + width + 0.5, x + width + 1.0, x - 0.5
+
+    # cascode, source bar on top and tail bar below
+    strips = fingers(x, y, units, 8.0, 0.2, x + width + 0.4)
+    for j, strip in enumerate(strips):
+        via(VIA1, strip, y + (7.40 if j % 2 == 0 else 0.60))
+    box(METAL2, link - 0.15, y + 7.25, strips[-1 if units % 2 == 0 else -2] + 0.13, y + 7.55)
+    box(METAL2, link - 0.15, y + 0.45, strips[-1 if units % 2 == 1 else -2] + 0.13, y + 0.75)
+    box(METAL2, x + width + 0.25, y - 0.81, x + width + 0.55, y - 0.31)
+    via(VIA2, x + width + 0.4, y - 0.56)
+
+    # switch pair, tail bar on top and output bar below
+    for offset, gate_x in ((-2.7, gate_p), (-5.4, gate_n)):
+        switch_y = y + offset
+        strips = fingers(x, switch_y, units, 1.2, 0.13, gate_x)
+        for j, strip in enumerate(strips):
+            if j % 2 == 0:
+                via(VIA1, strip, switch_y + 1.0)
+            else:
+                via(VIA1, strip, switch_y + 0.2)
+                via(VIA2, strip, switch_y + 0.2)
+        box(METAL2, link - 0.15, switch_y + 0.85, strips[-1 if units % 2 == 0 else -2] + 0.13, switch_y + 1.15)
+        box(METAL2, strips[0] - 0.13, switch_y + 0.05, strips[-1 if units % 2 == 1 else -2] + 0.13, switch_y + 0.35)
+        box(METAL2, gate_x - 0.12, y - 7.5, gate_x + 0.12, switch_y - 0.40)
+
+    # tail link and the drop from the group's slot
+    box(METAL2, link - 0.12, y - 5.4 + 0.85, link + 0.12, y + 0.75)
+    box(METAL2, link - 0.12, y + 7.25, link + 0.12, slot_y + 0.16)
+    via(VIA2, link, slot_y)
+    return width, gate_p, gate_n
 
 
 def main():
@@ -165,12 +228,43 @@ def main():
             via(VIA2, bus_x[net], track_y)
             bus_top[net] = max(bus_top[net] or track_y, track_y)
 
-    # group buses down to the array's lower edge
-    bus_end = strap_bottom - 0.6
+    # steering cells in one row under the array
+    x = -11.0
+    drop_x = {}
+    for net, units in zip(CELLS, UNITS):
+        slot_y = SLOT_Y - TRACK_PITCH * slot[net]
+        width, gate_p, gate_n = steering(x, CELL_Y, units, slot_y)
+        drop_x[net] = x - 0.5
+        for name, gate_x in ((f"gp_{net}", gate_p), (f"gn_{net}", gate_n)):
+            pin(METAL2, name, gate_x - 0.12, CELL_Y - 7.5, gate_x + 0.12, CELL_Y - 7.2)
+        cell_right = x + width + 1.15
+        x += width + 2.2
+
+    # group buses down to their slot in the channel, and across to the cell
     for net in CELLS:
-        x = bus_x[net]
-        box(METAL2, x - 0.12, bus_end, x + 0.12, bus_top[net] + 0.16)
-        pin(METAL2, net, x - 0.12, bus_end, x + 0.12, bus_end + 0.3)
+        slot_y = SLOT_Y - TRACK_PITCH * slot[net]
+        box(METAL2, bus_x[net] - 0.12, slot_y - 0.16, bus_x[net] + 0.12, bus_top[net] + 0.16)
+        via(VIA2, bus_x[net], slot_y)
+        left, right = sorted((bus_x[net], drop_x[net]))
+        box(METAL3, left - 0.15, slot_y - 0.12, right + 0.15, slot_y + 0.12)
+
+    # substrate taps above and below the cells
+    cells_left = -11.0 - 0.95
+    for low, high in ((8.60, 8.90), (-6.85, -6.55)):
+        y0, y1 = CELL_Y + low, CELL_Y + high
+        box(ACTIV, cells_left, y0, cell_right + 0.3, y1)
+        box(PSD, cells_left - 0.03, y0 - 0.03, cell_right + 0.33, y1 + 0.03)
+        contacts(cells_left + 0.07, y0 + 0.07, cell_right + 0.23, y1 - 0.07)
+        box(METAL1, spine_left - 0.3, y0 - 0.05, spine_right + 0.3, y1 + 0.05)
+        for x in (spine_left, spine_right):
+            via(VIA1, x, (y0 + y1) / 2)
+    for x in (spine_left, spine_right):
+        box(METAL2, x - 0.3, CELL_Y - 7.0, x + 0.3, bottom)
+
+    # vcas and the output pair across every cell
+    for name, low, high in (("vcas", -0.81, -0.31), ("outp", -3.45, -2.25), ("outn", -6.15, -4.95)):
+        box(METAL3, spine_left - 0.3, CELL_Y + low, cell_right, CELL_Y + high)
+        pin(METAL3, name, spine_left - 0.3, CELL_Y + low, spine_left + 0.3, CELL_Y + high)
     pin(METAL3, "vbn", spine_left - 0.3, strap_top - 0.3, spine_left + 0.3, strap_top + 0.3)
     pin(METAL2, "vss", spine_left - 0.3, top - 0.6, spine_left + 0.3, top)
 
