@@ -12,7 +12,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all setup rtl sizing layout typical test signoff clean
+.PHONY: all setup rtl sizing layout picture typical test signoff clean
 
 all: rtl sizing layout
 
@@ -56,6 +56,11 @@ layout: $(VENV)/ready $(BUILD)/layout/core.gds
 
 $(BUILD)/layout/core.gds: layout/core.py circuits/make_source_array.py
 	$(PYTHON) layout/core.py --output $@
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: $(BUILD)/layout/core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner

@@ -194,3 +194,125 @@ pull-down is used, which meets the row at every corner with 0.11 LSB to spare at
 at slow_hot is -41 mV, so the tail dips at each crossing, and that check stays open. Why the higher crossing
 costs linearity at the ss corners was not isolated.
 
+
+1.19 First DRC of the drawn array
+---------------------------------
+
+The first DRC run of the drawn array found 32 Metal2 shapes under the kit's minimum area of 0.144 µm² (M2.d)
+and 20 Via2 cuts without a Metal2 endcap (V2.c1). The short shapes were the drain stubs of units whose row
+track lies over their own drain, and the missing endcaps were at the top ends of the group buses. Every stub
+is now at least 0.5 µm long, and every Metal2 end runs 0.065 µm past its Via2.
+
+2 Drawn core
+============
+
+layout/core.py draws the core, which holds the 256 unit sources and the cascodes and switch pairs of the 20
+steering cells, with gdstk on the kit's own layer numbers. Its schematic is circuits/core.sp, which
+instantiates source_array and steer_cell. signoff/core.toml checks it with the kit's KLayout DRC deck,
+Magic extraction and netgen LVS, and simulates the extracted netlist (capacitance only) in its one bench.
+The core measures 217.4 µm by 100.4 µm (21,823 µm²).
+
+2.1 Floorplan
+-------------
+
+The table gives the place of each part in the coordinates of the GDS, in µm, with the first unit of the
+array at the origin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Place
+   * - Unit array
+     - 18 by 18 places at a pitch of 11.4 µm by 4.4 µm, x -11.9 to 193.1 and y -5.0 to 72.3; the outer ring
+       holds the 68 dummies
+   * - vss mesh
+     - a Metal1 band over a substrate tap under every row, a Metal2 line in every column gap, and a Metal2
+       spine at each side (x -18.1 and 199.3) that also takes the taps above and below the cells
+   * - vbn mesh
+     - a Metal2 line over the gate contacts of every column, tied by Metal3 straps at y 71.6 and -5.6
+   * - Drain tracks
+     - up to 9 Metal3 tracks in each row, each from its group's units to the group's bus
+   * - Group buses
+     - Metal2, for cells t1 to t10 at the left edge (x -16.8 to -12.3) and for t11 to d1 at the right edge
+       (x 193.5 to 198.0)
+   * - Channel
+     - 10 Metal3 slots at y -6.6 to -10.9, each shared by a left and a right group, and a Metal2 drop into
+       each cell
+   * - Steering cells
+     - one row from x -11.7 to 186.4 in the order t1 to t15, b8, b4, b2, b1, d1, with the cascode at y -20.6
+       to -12.6, the gp switch at -23.3 to -22.1 and the gn switch at -26.0 to -24.8
+   * - vcas, outp, outn
+     - Metal3 lines across every cell, outp over the gp switches and outn over the gn switches
+   * - Pins
+     - gp and gn of each cell on Metal2 at the lower edge under the cell, vbn, vcas, outp, outn and vss at
+       the left edge
+
+A unit is one device with its 10 µm gate across the row and a gate contact at its left end. A dummy ties its
+gate and drain to its source strip, so LVS drops the 68 dummies as shorted devices. Each cascode and switch
+has one finger per unit, with vertical gates joined by a poly bar below the fingers, and Metal2 bars across
+the device join the source strips near one end and the drain strips near the other.
+
+Every group holds a unit at column c and one at column 15 - c of the same row, so a row's track spans most of
+the array whichever edge its bus is at. The group drains were not matched in length. An on cell holds its
+group node at a fixed voltage through the LO cycle, so the node's capacitance acts mainly at code steps,
+where the group current charges it by about 0.2 V in under 0.4 ns.
+
+2.2 Results
+-----------
+
+The checks below come from one run of ``signoff run signoff/core.toml -j 2``, which ended SIGNOFF PASS. The
+group-current error is taken on the extracted layout, with bias_gen and load_pair as schematics. Its bench
+(benches/core_groups.sp) switches each of the 19 switching cells on alone with its gp at vddd through 100 Ω,
+and compares the cell's current in outp with its units' share, units/255, of the sum over the 19 cells. The
+bias_gen of this run sets a 25 µA unit current (full scale 328 mV across one load at typical).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Check
+     - Result
+     - Limit
+   * - DRC, kit's KLayout deck
+     - no violation (density and antenna rules not run)
+     - none
+   * - LVS, Magic and netgen
+     - 316 devices and 45 ports match, 68 shorted dummies dropped
+     - match
+   * - Group-current error, 30 samples at each corner
+     - at most 0.161 LSB at typical, 0.194 at slow_cold, 0.127 at slow_hot and 0.197 at fast_cold
+     - at most 0.5 LSB
+
+The wiring capacitance of the extracted core is 5,412 fF. The table gives it per class of net, each figure
+the sum of the net's capacitance to vss and to other nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Nets
+     - Wiring capacitance
+     - Note
+   * - Switch gates gp and gn
+     - 1.0 to 4.4 fF each
+     - the driver pins sit under each cell
+   * - outp, outn
+     - 97.4 fF, 95.1 fF
+     - 7.7 fF between outp and vcas
+   * - Tails
+     - 26.8 fF (16 units) down to 2.8 fF (1 unit)
+     -
+   * - vbn
+     - 843 fF
+     - 663 fF of it to vss
+   * - vcas
+     - 145 fF
+     -
+   * - Group drains t1 to t15
+     - 356 to 571 fF
+     - mostly between neighbouring tracks (t7 to t8 is 258 fF)
+   * - Group drains b8, b4, b2, b1, d1
+     - 196, 101, 98, 38 and 52 fF
+     -

@@ -51,7 +51,13 @@ The design checks of the review findings come from the same runs.
 | Code 128 entered from 255 and from 0 (R10) | -0.80 and +0.51 LSB | +0.04 and +1.89 LSB (slow_hot) | counted in the amplitude error | staircase |
 
 At both ss corners the staircase bows by up to 1.4 LSB at mid codes, which is most of the amplitude
-error there. A figure of the extracted layout or of the model exists for no row yet.
+error there. No row of the whole circuit is judged on the extracted layout or the model yet.
+
+The drawn core has its own configuration, signoff/core.toml, whose one row is judged on the extracted layout.
+
+| Figure | Typical | Worst corner | Limit | Run |
+|---|---|---|---|---|
+| Group-current error, 30 samples per corner | 0.161 LSB | 0.197 LSB (fast_cold) | at most 0.5 LSB | `signoff run signoff/core.toml`, extracted |
 
 ## 2 Getting started
 
@@ -72,10 +78,11 @@ The project needs these tools on the machine:
 | ngspice 45 with OSDI and d_cosim | every bench |
 | Icarus Verilog 13 | the decoder in co-simulation |
 | IHP SG13G2 under `$PDK_ROOT` | devices, models and the kit's standard cells |
-| Python 3 with venv | measurement scripts, sizing tables and tests (numpy, scipy, matplotlib, pytest) |
+| Python 3 with venv | measurement scripts, sizing tables, the layout and tests (numpy, scipy, matplotlib, pytest, gdstk) |
+| KLayout | the picture of the layout in doc/ (`make picture`) |
 
-`make signoff` runs `signoff run` on each configuration in signoff/, and `make sizing` writes the gm/ID and
-inverter-delay tables to build/sizing/.
+`make signoff` runs `signoff run` on each configuration in signoff/, `make sizing` writes the gm/ID and
+inverter-delay tables to build/sizing/, and `make layout` writes the core's GDS to build/layout/.
 
 ## 3 Design
 
@@ -105,13 +112,14 @@ of its own unit and cascode area, which form as the cell turns on and take up ab
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the top sokmix.sp |
+| layout/ | the gdstk script that draws the core, and the script that renders its picture |
 | rtl/ | the registered decoder |
 | benches/ | the static, carrier and staircase decks, the bench interface and the decoder's co-simulation glue |
 | post/ | the measurement code that the benches run after ngspice (DFT, DNL and INL) |
 | sizing/ | scripts that build the gm/ID and inverter-delay tables |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | tests/ | tests of the measurement code, and the code sequences in tests/cases/ |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes and a picture of the core's layout |
 
 ## 5 Sign-off and CI
 
@@ -122,3 +130,6 @@ yet, with its best figure, and every part of the specification that is not built
 The static bench sets the length of a CI run: 30 mismatch samples at each of four corners, each a DC sweep of
 256 codes that takes about 1.5 to 5 CPU minutes. A whole run of `.ci/run` in a fresh clone with an empty HOME took 82 minutes on 8 cores and ended SIGNOFF OPEN, with every failing row on the pending list. It ran the four staircases, the four carriers and the 120 static samples. The aim of 30 minutes is not met, and
 signoff/pending says so. The design notes explain where the static bench's time goes.
+
+signoff/core.toml adds 120 runs of the core's own bench, about 10 to 25 s each, which took 16 minutes on
+two cores of a busy machine.
