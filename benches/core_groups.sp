@@ -97,8 +97,8 @@ rgp_d1   gp_d1    0  100
 
 * The tails of the off cells have no DC path but through off devices, and two
 * mismatch samples hung in the sweep's gmin stepping. A 10 MOhm shunt from every
-* node let both finish in about 10 s. It moved the worst error of a slow_cold
-* sample by 0.0003 LSB.
+* node let both finish in about 10 s. The shunts on an on cell's group node and
+* tail take about 55 nA of its current (0.003 LSB at typical).
 .option reltol=1e-5 rshunt=1e7 noopiter
 
 .control
