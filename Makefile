@@ -12,9 +12,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all setup rtl sizing typical test signoff static300 clean
+.PHONY: all setup rtl sizing layout picture typical test signoff static300 clean
 
-all: rtl sizing
+all: rtl sizing layout
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -48,6 +48,19 @@ $(BUILD)/sizing/.done: sizing/gmid.py sizing/inverter_delay.py
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/inverter_delay.py
 	touch $@
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+layout: $(VENV)/ready $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py circuits/make_source_array.py
+	$(PYTHON) layout/core.py --output $@
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: $(BUILD)/layout/core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
