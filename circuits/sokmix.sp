@@ -5,8 +5,7 @@
 .include bias_gen.sp
 .include lo_buffer.sp
 .include cell_driver.sp
-.include steer_cell.sp
-.include source_array.sp
+.include core.sp
 .include load_pair.sp
 .include charge_comp.sp
 
@@ -44,28 +43,14 @@ xdrv_b1   bin0    lo_p lo_n gp_b1  gn_b1  vddd vss  cell_driver units=1
 xdrv_d1   vss     lo_p lo_n gp_d1  gn_d1  vddd vss  cell_driver units=1
 
 * ----------------------------------------------------------------------------
-* Steering cells
+* Drawn core: unit array, cascodes and switch pairs
 * ----------------------------------------------------------------------------
-xcell_t1   t1  vcas gp_t1  gn_t1  outp outn vss  steer_cell units=16
-xcell_t2   t2  vcas gp_t2  gn_t2  outp outn vss  steer_cell units=16
-xcell_t3   t3  vcas gp_t3  gn_t3  outp outn vss  steer_cell units=16
-xcell_t4   t4  vcas gp_t4  gn_t4  outp outn vss  steer_cell units=16
-xcell_t5   t5  vcas gp_t5  gn_t5  outp outn vss  steer_cell units=16
-xcell_t6   t6  vcas gp_t6  gn_t6  outp outn vss  steer_cell units=16
-xcell_t7   t7  vcas gp_t7  gn_t7  outp outn vss  steer_cell units=16
-xcell_t8   t8  vcas gp_t8  gn_t8  outp outn vss  steer_cell units=16
-xcell_t9   t9  vcas gp_t9  gn_t9  outp outn vss  steer_cell units=16
-xcell_t10  t10 vcas gp_t10 gn_t10 outp outn vss  steer_cell units=16
-xcell_t11  t11 vcas gp_t11 gn_t11 outp outn vss  steer_cell units=16
-xcell_t12  t12 vcas gp_t12 gn_t12 outp outn vss  steer_cell units=16
-xcell_t13  t13 vcas gp_t13 gn_t13 outp outn vss  steer_cell units=16
-xcell_t14  t14 vcas gp_t14 gn_t14 outp outn vss  steer_cell units=16
-xcell_t15  t15 vcas gp_t15 gn_t15 outp outn vss  steer_cell units=16
-xcell_b8   b8  vcas gp_b8  gn_b8  outp outn vss  steer_cell units=8
-xcell_b4   b4  vcas gp_b4  gn_b4  outp outn vss  steer_cell units=4
-xcell_b2   b2  vcas gp_b2  gn_b2  outp outn vss  steer_cell units=2
-xcell_b1   b1  vcas gp_b1  gn_b1  outp outn vss  steer_cell units=1
-xcell_d1   d1  vcas gp_d1  gn_d1  outp outn vss  steer_cell units=1
+xcore     vbn vcas
++ gp_t1 gn_t1 gp_t2 gn_t2 gp_t3 gn_t3 gp_t4 gn_t4 gp_t5 gn_t5
++ gp_t6 gn_t6 gp_t7 gn_t7 gp_t8 gn_t8 gp_t9 gn_t9 gp_t10 gn_t10
++ gp_t11 gn_t11 gp_t12 gn_t12 gp_t13 gn_t13 gp_t14 gn_t14 gp_t15 gn_t15
++ gp_b8 gn_b8 gp_b4 gn_b4 gp_b2 gn_b2 gp_b1 gn_b1 gp_d1 gn_d1
++ outp outn vss  core
 
 * ----------------------------------------------------------------------------
 * Charge compensation of vbn and vcas, one per switching cell
@@ -91,9 +76,8 @@ xcomp_b2   bin1    vbn vcas vddd vss  charge_comp units=2
 xcomp_b1   bin0    vbn vcas vddd vss  charge_comp units=1
 
 * ----------------------------------------------------------------------------
-* Unit array and loads
+* Loads
 * ----------------------------------------------------------------------------
-xarray    t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b8 b4 b2 b1 d1 vbn vss  source_array
 xload     outp outn vdda vss  load_pair
 
 * ----------------------------------------------------------------------------
@@ -105,79 +89,51 @@ xdecap_a  vdda vss  cap_cmim w=70u l=70u m=7        $ 51 pF of MIM on the analog
 xdecap_d  vddd vss  cap_cmim w=70u l=70u m=7        $ 51 pF of MIM against the drivers' LO-rate current
 
 * ----------------------------------------------------------------------------
-* Estimated wire loads
+* Estimated wire loads outside the drawn core
 * ----------------------------------------------------------------------------
 * LO tree: about 400 um of Metal3 to 20 drivers on each phase
 xwire_lo_p    lo_p   vss  cparasitic c=50f
 xwire_lo_n    lo_n   vss  cparasitic c=50f
-* Bias lines across the array
-xwire_vbn     vbn    vss  cparasitic c=100f
-xwire_vcas    vcas   vss  cparasitic c=60f
-* Output bus to the load pair and the next stage
-xwire_outp    outp   vss  cparasitic c=40f
-xwire_outn    outn   vss  cparasitic c=40f
-* Switch gates: each driver abuts its steering cell, so 5 fF of stub plus a
-* strap of 0.3 fF per unit along the switch fingers
-xwire_gp_t1   gp_t1  vss  cparasitic c=9.8f
-xwire_gn_t1   gn_t1  vss  cparasitic c=9.8f
-xwire_gp_t2   gp_t2  vss  cparasitic c=9.8f
-xwire_gn_t2   gn_t2  vss  cparasitic c=9.8f
-xwire_gp_t3   gp_t3  vss  cparasitic c=9.8f
-xwire_gn_t3   gn_t3  vss  cparasitic c=9.8f
-xwire_gp_t4   gp_t4  vss  cparasitic c=9.8f
-xwire_gn_t4   gn_t4  vss  cparasitic c=9.8f
-xwire_gp_t5   gp_t5  vss  cparasitic c=9.8f
-xwire_gn_t5   gn_t5  vss  cparasitic c=9.8f
-xwire_gp_t6   gp_t6  vss  cparasitic c=9.8f
-xwire_gn_t6   gn_t6  vss  cparasitic c=9.8f
-xwire_gp_t7   gp_t7  vss  cparasitic c=9.8f
-xwire_gn_t7   gn_t7  vss  cparasitic c=9.8f
-xwire_gp_t8   gp_t8  vss  cparasitic c=9.8f
-xwire_gn_t8   gn_t8  vss  cparasitic c=9.8f
-xwire_gp_t9   gp_t9  vss  cparasitic c=9.8f
-xwire_gn_t9   gn_t9  vss  cparasitic c=9.8f
-xwire_gp_t10  gp_t10 vss  cparasitic c=9.8f
-xwire_gn_t10  gn_t10 vss  cparasitic c=9.8f
-xwire_gp_t11  gp_t11 vss  cparasitic c=9.8f
-xwire_gn_t11  gn_t11 vss  cparasitic c=9.8f
-xwire_gp_t12  gp_t12 vss  cparasitic c=9.8f
-xwire_gn_t12  gn_t12 vss  cparasitic c=9.8f
-xwire_gp_t13  gp_t13 vss  cparasitic c=9.8f
-xwire_gn_t13  gn_t13 vss  cparasitic c=9.8f
-xwire_gp_t14  gp_t14 vss  cparasitic c=9.8f
-xwire_gn_t14  gn_t14 vss  cparasitic c=9.8f
-xwire_gp_t15  gp_t15 vss  cparasitic c=9.8f
-xwire_gn_t15  gn_t15 vss  cparasitic c=9.8f
-xwire_gp_b8   gp_b8  vss  cparasitic c=7.4f
-xwire_gn_b8   gn_b8  vss  cparasitic c=7.4f
-xwire_gp_b4   gp_b4  vss  cparasitic c=6.2f
-xwire_gn_b4   gn_b4  vss  cparasitic c=6.2f
-xwire_gp_b2   gp_b2  vss  cparasitic c=5.6f
-xwire_gn_b2   gn_b2  vss  cparasitic c=5.6f
-xwire_gp_b1   gp_b1  vss  cparasitic c=5.3f
-xwire_gn_b1   gn_b1  vss  cparasitic c=5.3f
-xwire_gp_d1   gp_d1  vss  cparasitic c=5.3f
-xwire_gn_d1   gn_d1  vss  cparasitic c=5.3f
-* Drain buses from the array to the cascodes: 15 fF plus 1 fF per unit
-xwire_t1      t1    vss  cparasitic c=31f
-xwire_t2      t2    vss  cparasitic c=31f
-xwire_t3      t3    vss  cparasitic c=31f
-xwire_t4      t4    vss  cparasitic c=31f
-xwire_t5      t5    vss  cparasitic c=31f
-xwire_t6      t6    vss  cparasitic c=31f
-xwire_t7      t7    vss  cparasitic c=31f
-xwire_t8      t8    vss  cparasitic c=31f
-xwire_t9      t9    vss  cparasitic c=31f
-xwire_t10     t10   vss  cparasitic c=31f
-xwire_t11     t11   vss  cparasitic c=31f
-xwire_t12     t12   vss  cparasitic c=31f
-xwire_t13     t13   vss  cparasitic c=31f
-xwire_t14     t14   vss  cparasitic c=31f
-xwire_t15     t15   vss  cparasitic c=31f
-xwire_b8      b8    vss  cparasitic c=23f
-xwire_b4      b4    vss  cparasitic c=19f
-xwire_b2      b2    vss  cparasitic c=17f
-xwire_b1      b1    vss  cparasitic c=16f
-xwire_d1      d1    vss  cparasitic c=16f
+* Switch gates: a 5 fF stub from each driver to its pin at the core's edge
+xwire_gp_t1   gp_t1   vss  cparasitic c=5f
+xwire_gn_t1   gn_t1   vss  cparasitic c=5f
+xwire_gp_t2   gp_t2   vss  cparasitic c=5f
+xwire_gn_t2   gn_t2   vss  cparasitic c=5f
+xwire_gp_t3   gp_t3   vss  cparasitic c=5f
+xwire_gn_t3   gn_t3   vss  cparasitic c=5f
+xwire_gp_t4   gp_t4   vss  cparasitic c=5f
+xwire_gn_t4   gn_t4   vss  cparasitic c=5f
+xwire_gp_t5   gp_t5   vss  cparasitic c=5f
+xwire_gn_t5   gn_t5   vss  cparasitic c=5f
+xwire_gp_t6   gp_t6   vss  cparasitic c=5f
+xwire_gn_t6   gn_t6   vss  cparasitic c=5f
+xwire_gp_t7   gp_t7   vss  cparasitic c=5f
+xwire_gn_t7   gn_t7   vss  cparasitic c=5f
+xwire_gp_t8   gp_t8   vss  cparasitic c=5f
+xwire_gn_t8   gn_t8   vss  cparasitic c=5f
+xwire_gp_t9   gp_t9   vss  cparasitic c=5f
+xwire_gn_t9   gn_t9   vss  cparasitic c=5f
+xwire_gp_t10  gp_t10  vss  cparasitic c=5f
+xwire_gn_t10  gn_t10  vss  cparasitic c=5f
+xwire_gp_t11  gp_t11  vss  cparasitic c=5f
+xwire_gn_t11  gn_t11  vss  cparasitic c=5f
+xwire_gp_t12  gp_t12  vss  cparasitic c=5f
+xwire_gn_t12  gn_t12  vss  cparasitic c=5f
+xwire_gp_t13  gp_t13  vss  cparasitic c=5f
+xwire_gn_t13  gn_t13  vss  cparasitic c=5f
+xwire_gp_t14  gp_t14  vss  cparasitic c=5f
+xwire_gn_t14  gn_t14  vss  cparasitic c=5f
+xwire_gp_t15  gp_t15  vss  cparasitic c=5f
+xwire_gn_t15  gn_t15  vss  cparasitic c=5f
+xwire_gp_b8   gp_b8   vss  cparasitic c=5f
+xwire_gn_b8   gn_b8   vss  cparasitic c=5f
+xwire_gp_b4   gp_b4   vss  cparasitic c=5f
+xwire_gn_b4   gn_b4   vss  cparasitic c=5f
+xwire_gp_b2   gp_b2   vss  cparasitic c=5f
+xwire_gn_b2   gn_b2   vss  cparasitic c=5f
+xwire_gp_b1   gp_b1   vss  cparasitic c=5f
+xwire_gn_b1   gn_b1   vss  cparasitic c=5f
+xwire_gp_d1   gp_d1   vss  cparasitic c=5f
+xwire_gn_d1   gn_d1   vss  cparasitic c=5f
 
 .ends sokmix
