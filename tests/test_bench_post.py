@@ -49,8 +49,15 @@ def write_table(path, columns):
 # static
 # ----------------------------------------------------------------------------
 
-def static_table(path, order, levels):
-    columns = {"v-sweep": np.arange(len(order)), "level": levels[order], "v(vddd)": np.full(len(order), SUPPLY)}
+def static_table(path, order, levels, held=False):
+    """The deck's table: one whole step per code, and with held, a half step ahead of each that carries its code."""
+    steps, values = np.arange(len(order), dtype=float), levels[order]
+    if held:
+        rows = [0] + [row for index in range(1, len(order)) for row in (-index, index)]
+        order = order[np.abs(rows)]
+        steps = np.array([abs(row) - 0.5 * (row < 0) for row in rows])
+        values = np.array([0.0 if row < 0 else values[row] for row in rows])
+    columns = {"v-sweep": steps, "level": values, "v(vddd)": np.full(len(order), SUPPLY)}
     bits = np.array([bits_of(code) for code in order])
     for position, name in enumerate(bit_names()):
         columns[name] = bits[:, position]
@@ -65,6 +72,26 @@ def test_static_figures_in_any_order(tmp_path):
         found = static.figures(static_table(tmp_path / "static.dat", order, levels))
         assert found["dnl_lsb"] == pytest.approx(expected_dnl, abs=2e-3)
         assert found["inl_lsb"] == pytest.approx(0.4 * 199 / 255 / (1 + 0.4 / 255), abs=1e-4)
+
+
+def test_static_half_steps_are_left_out(tmp_path):
+    levels = 0.001 + 0.00125 * np.arange(256)
+    levels[200:] += 0.4 * 0.00125
+    order = np.random.default_rng(5).permutation(256)
+    plain = static.figures(static_table(tmp_path / "plain.dat", order, levels))
+    held = static.figures(static_table(tmp_path / "held.dat", order, levels, held=True))
+    assert held == pytest.approx(plain, abs=1e-12)
+
+
+def test_static_step_off_the_half_grid_fails(tmp_path):
+    path = static_table(tmp_path / "static.dat", np.arange(256), 0.001 + 0.00125 * np.arange(256), held=True)
+    text = path.read_text().splitlines()
+    row = text[41].split()
+    row[0] = "2.0300000000e+01"
+    text[41] = " ".join(row)
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(BadData):
+        static.figures(path)
 
 
 def test_static_missing_or_repeated_code_fails(tmp_path):
