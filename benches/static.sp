@@ -53,9 +53,9 @@ bbin0     bin0      0  v = {vddd} * differ(bitof(walk(v(step)), 1), bitof(walk(v
 * At each half step the new code is solved with outp tied to vdda through
 * 1 Ohm, and that solution starts the whole step, where the tie carries exactly
 * no current and the level is read. A cell that switches then cannot drag the
-* shared output off in Newton's first iterations. A point that fails falls back
-* to gmin stepping, which restarts the whole circuit from zero, so each
-* fallback costs about ten ordinary steps.
+* shared output off in Newton's first iterations, and most points that used
+* to fall back to gmin stepping now converge directly. That fallback restarts
+* the whole circuit from zero and costs ten to twenty ordinary steps.
 bhold     outp      vdda  i = (v(outp) - v(vdda)) * held(v(step))
 
 * The kit's PSP model has no voltage limiting, so a step that flips a driver
