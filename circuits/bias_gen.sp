@@ -21,8 +21,8 @@ xpdioc  pgate  pfeed  pdio   vdda sg13_lv_pmos w=40u   l=0.3u   m=2      $ 25 uA
 xpdio   pdio   pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=2      $ 25 uA per copy, wide for V_SG at slow_cold
 xpbnc   vbn    pfeed  pbn    vdda sg13_lv_pmos w=40u   l=0.3u   m=16     $ copies xpdioc, pbn within 3 mV of pdio
 xpbn    pbn    pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=16     $ 8 times xpdio, 0.4 mA into 20 units
-xpcasc  vcas   pfeed  pcas   vdda sg13_lv_pmos w=40u   l=0.3u   m=8      $ copies xpdioc
-xpcas   pcas   pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=8      $ 4 times xpdio, 0.2 mA into 10 cascode copies
+xpcasc  vcas   pfeed  pcas   vdda sg13_lv_pmos w=40u   l=0.3u   m=4      $ copies xpdioc
+xpcas   pcas   pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=4      $ 2 times xpdio, 0.1 mA into 5 cascode copies
 
 * vbn diode branch
 xcasb   vbn    vcas   ybn    vss  sg13_lv_nmos w=8u    l=0.2u   m=20     $ array cascode density
@@ -31,9 +31,9 @@ xbotb   ybn    vbn    vss    vss  sg13_lv_nmos w=10u   l=1.2u   m=20     $ 20 ar
 * vcas diode
 * The drain level is an rppd drop plus the PTAT drop of xvcasb, so that it
 * rises toward hot with the unit V_DSAT.
-xvcast  vcas   vcas   yvcas  vss  sg13_lv_nmos w=8u    l=0.2u   m=10     $ array cascode density, 20 uA per copy
-xvcasb  yvcas  vcas   rvcas  vss  sg13_lv_nmos w=12u   l=2u     m=10     $ PTAT part of the drain level
-xrvcas  rvcas  vss    vss    rppd         w=4u    l=12u    b=0      $ fixed part, array drain 0.18 V at slow_cold
+xvcast  vcas   vcas   yvcas  vss  sg13_lv_nmos w=8u    l=0.2u   m=5      $ array cascode density, 20 uA per copy
+xvcasb  yvcas  vcas   rvcas  vss  sg13_lv_nmos w=12u   l=2u     m=5      $ PTAT part of the drain level
+xrvcas  rvcas  vss    vss    rppd         w=4u    l=24u    b=0      $ fixed part, array drain 0.18 V at slow_cold
 
 * decoupling
 xcbn    vbn    vss    cap_cmim     w=41u   l=41u    m=4                $ 10 pF beside the array gates
