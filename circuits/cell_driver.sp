@@ -7,65 +7,44 @@
 * ----------------------------------------------------------------------------
 * Slices and padding
 * ----------------------------------------------------------------------------
-* The cell is built from identical slices, each sized for 7.1 fF of switch
-* gates and wire, so every units value sees the same fanout and delay. The
-* slice load leaves even the one-unit cell a pad of at least minimum width.
-* A pad NMOS with its channel at vss holds about 1.7 fF per um over the swing.
-.param load_fF  = {1.8*units + 5}
-.param slices   = {ceil(load_fF/7.1)}
-.param pad_fF   = {slices*7.1 - load_fF}
-.param w_pad    = {pad_fF/1.7*1u}
+* Every cell is built from identical slices, each sized for 7.25 fF of switch
+* gate and wire (1.15 fF per unit of 1.2 um switch, 0.3 fF of strap per unit
+* and 5 fF of stub), so every units value sees the same fanout and delay. A pad
+* NMOS with its channel at vss holds about 1.7 fF per um over the swing.
+.param load_fF  = {1.5*units + 5}
+.param slices   = {ceil(load_fF/7.25)}
+.param pad_fF   = {slices*7.25 - load_fF}
+.param w_pad    = {max(pad_fF/1.7, 0.15)*1u}
 
 * bit complement
-xbit_n  bit_n bit   vss   vss  sg13_lv_nmos w=0.3u   l=0.13u               $ static, minimum
-xbit_p  bit_n bit   vddd  vddd sg13_lv_pmos w=0.45u  l=0.13u               $ static, minimum
+xbit_n  bit_n bit   vss   vss  sg13_lv_nmos w=0.5u   l=0.13u
+xbit_p  bit_n bit   vddd  vddd sg13_lv_pmos w=0.5u   l=0.13u
 
 * ----------------------------------------------------------------------------
-* Live and dummy chains
+* Gated stages, gp = NOR(lo_n, bit_n) and gn = NOR(lo_p, bit_n)
 * ----------------------------------------------------------------------------
-* Each chain is a NAND and an inverter. The inverter's pull-down is weaker than
-* its pull-up, so a falling gate starts later. No device is narrower than
-* 0.5 um, because narrower kit PMOS lose most of their drive at ss and the
-* gates then stop switching. The LO enters at the bottom of the NAND stack, so
-* with the LO held high the middle node is grounded rather than floating, which
-* keeps the static bench's DC sweep short.
-* With the bit low the dummy chains take the LO edges into a load of equal
-* charge, so the LO load and the vddd current stay the same at every code.
+* The LO PMOS sits next to vddd, so its source and channel see the same
+* potentials whatever the bit. With the bit low only the Miller charge of the
+* middle node and of the output is missing from the LO pin.
+* Through its overlap the LO NMOS kicks an off cell's gate at the LO rate, which
+* took the code-0 leakage to -47 dBc. A MOS capacitor from the other LO phase
+* cancels the kick and puts back most of the missing Miller charge. With the
+* bit high its gate and channel move together, so it costs little at full code.
 
-* positive side, live
-xp1t    p1    bit   p1m   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ rise path
-xp1b    p1m   lo_p  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ rise path
-xp1l    p1    lo_p  vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ fall path
-xp1h    p1    bit   vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ holds the chain off
-xp2p    gp    p1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ rise 39 ps at typical into 7.1 fF of gate and wire
-xp2n    gp    p1    vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ fall starts later, crossing 67% at typical
-xppad   vss   gp    vss   vss  sg13_lv_nmos w={w_pad} l=0.13u              $ tops the load up to whole slices
+* positive side
+xpl     pm    lo_n  vddd  vddd sg13_lv_pmos w=1.5u   l=0.13u ng=2 m={slices}
+xpb     gp    bit_n pm    vddd sg13_lv_pmos w=2.5u   l=0.13u ng=2 m={slices}  $ wider than xpl, off the LO pin
+xpn     gp    lo_n  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u      m={slices}  $ full fall at slow_hot
+xpk     gp    lo_p  gp    vss  sg13_lv_nmos w=0.3u   l=0.13u      m={slices}  $ cancels the xpn overlap kick
+xph     gp    bit_n vss   vss  sg13_lv_nmos w=0.5u   l=0.13u                   $ holds an off cell's gate low
+xppad   vss   gp    vss   vss  sg13_lv_nmos w={w_pad} l=0.13u
 
-* positive side, dummy
-xq1t    q1    bit_n q1m   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xq1b    q1m   lo_p  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xq1l    q1    lo_p  vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xq1h    q1    bit_n vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xq2p    q2    q1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ matches live chain
-xq2n    q2    q1    vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xqload  vss   q2    vss   vss  sg13_lv_nmos w=3u     l=0.13u m={slices}    $ charge of one slice's switch gates and wire
-
-* negative side, live
-xn1t    n1    bit   n1m   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches positive side
-xn1b    n1m   lo_n  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches positive side
-xn1l    n1    lo_n  vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches positive side
-xn1h    n1    bit   vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches positive side
-xn2p    gn    n1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ matches positive side
-xn2n    gn    n1    vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches positive side
-xnpad   vss   gn    vss   vss  sg13_lv_nmos w={w_pad} l=0.13u              $ matches positive side
-
-* negative side, dummy
-xr1t    r1    bit_n r1m   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xr1b    r1m   lo_n  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xr1l    r1    lo_n  vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xr1h    r1    bit_n vddd  vddd sg13_lv_pmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xr2p    r2    r1    vddd  vddd sg13_lv_pmos w=1.4u   l=0.13u m={slices}    $ matches live chain
-xr2n    r2    r1    vss   vss  sg13_lv_nmos w=0.6u   l=0.13u m={slices}    $ matches live chain
-xrload  vss   r2    vss   vss  sg13_lv_nmos w=3u     l=0.13u m={slices}    $ matches xqload
+* negative side
+xnl     nm    lo_p  vddd  vddd sg13_lv_pmos w=1.5u   l=0.13u ng=2 m={slices}
+xnb     gn    bit_n nm    vddd sg13_lv_pmos w=2.5u   l=0.13u ng=2 m={slices}
+xnn     gn    lo_p  vss   vss  sg13_lv_nmos w=0.6u   l=0.13u      m={slices}
+xnk     gn    lo_n  gn    vss  sg13_lv_nmos w=0.3u   l=0.13u      m={slices}
+xnh     gn    bit_n vss   vss  sg13_lv_nmos w=0.5u   l=0.13u
+xnpad   vss   gn    vss   vss  sg13_lv_nmos w={w_pad} l=0.13u
 
 .ends cell_driver
