@@ -25,7 +25,9 @@ VIA1    = (19, 0)
 METAL2  = (10, 0)
 VIA2    = (29, 0)
 METAL3  = (30, 0)
-PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+VIA3    = (49, 0)
+METAL4  = (50, 0)
+PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
 
 # ----------------------------------------------------------------------------
 # Placement (um)
@@ -41,6 +43,9 @@ LEFT_CELLS  = 10
 UNITS       = [16] * 15 + [8, 4, 2, 1, 1]
 CELL_Y      = -20.6
 SLOT_Y      = -6.6
+OUT_WIDTH   = 2.6
+VSS_WIDTH   = 2.9
+VSS_BAR_Y   = 72.6
 
 cell = gdstk.Cell("core")
 
@@ -66,6 +71,18 @@ def contacts(x0, y0, x1, y1, size=0.16, space=0.18, layer=CONT):
 
 def via(layer, x, y):
     box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def bar(name, x0, y0, x1, y1):
+    """Metal3 and Metal4 strapped by rows of Via3 every micron."""
+    box(METAL3, x0, y0, x1, y1)
+    box(METAL4, x0, y0, x1, y1)
+    middle = (y0 + y1) / 2
+    for column in range(math.floor(x1 - x0 - 0.3)):
+        for offset in (-0.9, 0.0, 0.9):
+            via(VIA3, x0 + 0.65 + column, middle + offset)
+    centre = (x0 + x1) / 2
+    pin(METAL4, name, centre - 1.0, y0, centre + 1.0, y1)
 
 
 def pin(layer, name, x0, y0, x1, y1):
@@ -191,16 +208,23 @@ def main():
         for x in (spine_left, spine_right):
             via(VIA1, x, y - 0.15)
 
-    # vss mesh: a vertical line in every gap
-    top = SIZE * PITCH_Y + 0.28
+    # vss mesh: a vertical line in every gap, up to the vss bar over the array
     bottom = -PITCH_Y - 0.58
+    bar_top = VSS_BAR_Y + VSS_WIDTH
+    risers = []
     for column in range(-1, SIZE + 1):
         x = column * PITCH_X + UNIT_WIDTH + 0.5
-        box(METAL2, x - 0.15, bottom, x + 0.15, top)
+        box(METAL2, x - 0.2, bottom, x + 0.2, bar_top)
+        risers.append(x)
         for row in range(-1, SIZE + 1):
             via(VIA1, x, row * PITCH_Y - 0.15)
     for x in (spine_left, spine_right):
-        box(METAL2, x - 0.3, bottom, x + 0.3, top)
+        box(METAL2, x - 0.3, bottom, x + 0.3, bar_top)
+        risers.append(x)
+    for x in risers:
+        for offset in (0.55, 1.45, 2.35):
+            via(VIA2, x, VSS_BAR_Y + offset)
+    bar("vss", spine_left - 0.3, VSS_BAR_Y, spine_right + 0.3, bar_top)
 
     # vbn mesh: a line over every column of gates, strapped above and below
     strap_top, strap_bottom = SIZE * PITCH_Y + 1.2, -PITCH_Y - 1.2
@@ -261,12 +285,15 @@ def main():
     for x in (spine_left, spine_right):
         box(METAL2, x - 0.3, CELL_Y - 7.0, x + 0.3, bottom)
 
-    # vcas and the output pair across every cell
-    for name, low, high in (("vcas", -0.81, -0.31), ("outp", -3.45, -2.25), ("outn", -6.15, -4.95)):
-        box(METAL3, spine_left - 0.3, CELL_Y + low, cell_right, CELL_Y + high)
-        pin(METAL3, name, spine_left - 0.3, CELL_Y + low, spine_left + 0.3, CELL_Y + high)
+    # vcas across every cell
+    box(METAL3, spine_left - 0.3, CELL_Y - 0.81, cell_right, CELL_Y - 0.31)
+    pin(METAL3, "vcas", spine_left - 0.3, CELL_Y - 0.81, spine_left + 0.3, CELL_Y - 0.31)
     pin(METAL3, "vbn", spine_left - 0.3, strap_top - 0.3, spine_left + 0.3, strap_top + 0.3)
-    pin(METAL2, "vss", spine_left - 0.3, top - 0.6, spine_left + 0.3, top)
+
+    # Each output is a Metal3 and Metal4 pair over its switch row, pinned at the middle so
+    # that no drain is more than half the row from the load pair.
+    for name, high in (("outp", -1.35), ("outn", -4.55)):
+        bar(name, cells_left, CELL_Y + high - OUT_WIDTH, cell_right, CELL_Y + high)
 
     library = gdstk.Library("sokmix")
     library.add(cell)
