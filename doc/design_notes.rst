@@ -210,7 +210,7 @@ layout/core.py draws the core, which holds the 256 unit sources and the cascodes
 steering cells, with gdstk on the kit's own layer numbers. Its schematic is circuits/core.sp, which
 instantiates source_array and steer_cell. signoff/core.toml checks it with the kit's KLayout DRC deck,
 Magic extraction and netgen LVS, and simulates the extracted netlist (capacitance only) in its one bench.
-The core measures 217.4 µm by 100.4 µm (21,823 µm²).
+The core measures 217.4 µm by 103.6 µm (22,523 µm²).
 
 2.1 Floorplan
 -------------
@@ -228,8 +228,11 @@ array at the origin.
      - 18 by 18 places at a pitch of 11.4 µm by 4.4 µm, x -11.9 to 193.1 and y -5.0 to 72.3; the outer ring
        holds the 68 dummies
    * - vss mesh
-     - a Metal1 band over a substrate tap under every row, a Metal2 line in every column gap, and a Metal2
-       spine at each side (x -18.1 and 199.3) that also takes the taps above and below the cells
+     - a Metal1 band over a substrate tap under every row, a 0.4 µm Metal2 line in every column gap, and a
+       Metal2 spine at each side (x -18.1 and 199.3) that also takes the taps above and below the cells
+   * - vss bar
+     - Metal3 and Metal4, 2.9 µm wide, at y 72.6 to 75.5 over the full width, fed by every column line and
+       both spines
    * - vbn mesh
      - a Metal2 line over the gate contacts of every column, tied by Metal3 straps at y 71.6 and -5.6
    * - Drain tracks
@@ -243,11 +246,14 @@ array at the origin.
    * - Steering cells
      - one row from x -11.7 to 186.4 in the order t1 to t15, b8, b4, b2, b1, d1, with the cascode at y -20.6
        to -12.6, the gp switch at -23.3 to -22.1 and the gn switch at -26.0 to -24.8
-   * - vcas, outp, outn
-     - Metal3 lines across every cell, outp over the gp switches and outn over the gn switches
+   * - vcas
+     - a Metal3 line across every cell, over the cascode gate bars
+   * - outp, outn
+     - Metal3 and Metal4, each 2.6 µm wide, from x -11.95 to 186.43, outp at y -23.95 to -21.35 over the gp
+       switches and outn at y -27.75 to -25.15 over the gn switches
    * - Pins
-     - gp and gn of each cell on Metal2 at the lower edge under the cell, vbn, vcas, outp, outn and vss at
-       the left edge
+     - gp and gn of each cell on Metal2 at the lower edge under the cell, vbn and vcas at the left edge, and
+       outp, outn and vss on Metal4 at the middle of their bars (x 87.2 and 90.6)
 
 A unit is one device with its 10 µm gate across the row and a gate contact at its left end. A dummy ties its
 gate and drain to its source strip, so LVS drops the 68 dummies as shorted devices. Each cascode and switch
@@ -259,14 +265,77 @@ the array whichever edge its bus is at. The group drains were not matched in len
 group node at a fixed voltage through the LO cycle, so the node's capacitance acts mainly at code steps,
 where the group current charges it by about 0.2 V in under 0.4 ns.
 
-2.2 Results
+2.2 Output bus and vss return
+-----------------------------
+
+Each output carries up to the full-scale current of 5.1 mA (255 units of the 20 µA that bias_gen sets)
+during its half of the LO cycle. Its line is Metal3 under Metal4 of the same outline, strapped by three rows
+of Via3 every micron, and its pin is at the middle of the cell row, where the load pair is to be placed. The farthest switch drain (t1
+at the left end, d1 at the right) is then 97.8 µm from the pin, and each half of the line carries about half
+of the full-scale current (128 units on the left, 127 on the right). The unit current returns through vss,
+which is taken up the column lines of the mesh to a bar of the same two metals over the array. The steering
+cells tie vss only to substrate taps and device bulks, so they carry no DC current on it.
+
+The figures below are worked out by hand from the drawn geometry, because the extraction of the core gives
+capacitance only. They use the kit's sheet resistance of Metal2 to Metal5 (88 mΩ/sq typical, 103 mΩ/sq
+maximum) and its DC current-density limit of 2 mA/µm for lines over 0.3 µm wide (11 years at 105 °C), both
+from the kit's process specification (section 2.15 and the sheet-resistance table). The density is given
+for the full current through one cross-section, which bounds the real case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 18 16 16
+
+   * - Path
+     - Width
+     - Current
+     - Density
+     - Resistance
+   * - outp or outn, farthest drain to pin
+     - 2 × 2.6 µm
+     - 5.1 mA
+     - 0.98 mA/µm
+     - 1.66 Ω (1.94 Ω max)
+   * - First cut, 1.2 µm Metal3 pinned at its left end
+     - 1.2 µm
+     - 5.1 mA
+     - 4.25 mA/µm
+     - 14.9 Ω (17.4 Ω max)
+   * - vss bar
+     - 2 × 2.9 µm
+     - 5.12 mA
+     - 0.88 mA/µm
+     -
+   * - vss line in a column gap (16 units)
+     - 0.4 µm
+     - 0.32 mA
+     - 0.80 mA/µm
+     -
+   * - First cut, vss pin on the 0.6 µm left spine
+     - 0.6 µm
+     - 5.12 mA
+     - 8.5 mA/µm
+     -
+
+With a 25 µA unit the densities rise by a quarter, to at most 1.23 mA/µm. The Via2 under each drain strip
+is left out of the resistance, because every cell has its own and it does not depend on the cell's place
+along the line.
+
+outp sits 0.54 µm below vcas and 0.6 µm above outn. A first try with 2.9 µm lines 0.25 µm apart gave 214 fF
+on outp and 182 fF on outn, with 75 fF between them, so the lines were narrowed and spread. The extracted
+wiring capacitance of each output is given in section 2.3.
+
+2.3 Results
 -----------
 
 The checks below come from one run of ``signoff run signoff/core.toml -j 2``, which ended SIGNOFF PASS. The
 group-current error is taken on the extracted layout, with bias_gen and load_pair as schematics. Its bench
 (benches/core_groups.sp) switches each of the 19 switching cells on alone with its gp at vddd through 100 Ω,
 and compares the cell's current in outp with its units' share, units/255, of the sum over the 19 cells. The
-bias_gen of this run sets a 25 µA unit current (full scale 328 mV across one load at typical).
+bias_gen of this run sets a 20 µA unit current (full scale 257 to 265 mV across one load over the typical
+samples). Each sample takes about 2.4 s of CPU time in ngspice. The errors are higher than with the 25 µA
+unit of the first layout run (0.197 LSB at worst), and the extracted netlist of the first-cut layout gives
+the same levels as this one in the same samples, so the change comes from the unit current.
 
 .. list-table::
    :header-rows: 1
@@ -282,10 +351,13 @@ bias_gen of this run sets a 25 µA unit current (full scale 328 mV across one lo
      - 316 devices and 45 ports match, 68 shorted dummies dropped
      - match
    * - Group-current error, 30 samples at each corner
-     - at most 0.161 LSB at typical, 0.194 at slow_cold, 0.127 at slow_hot and 0.197 at fast_cold
+     - at most 0.175 LSB at typical, 0.211 at slow_cold, 0.138 at slow_hot and 0.213 at fast_cold
      - at most 0.5 LSB
+   * - Planted fault, tests/faults/open_gate_strap.patch
+     - every gp gate strap stops short of its gate via, caught by LVS
+     - must fail
 
-The wiring capacitance of the extracted core is 5,412 fF. The table gives it per class of net, each figure
+The wiring capacitance of the extracted core is 5,527 fF. The table gives it per class of net, each figure
 the sum of the net's capacitance to vss and to other nets.
 
 .. list-table::
@@ -296,23 +368,24 @@ the sum of the net's capacitance to vss and to other nets.
      - Wiring capacitance
      - Note
    * - Switch gates gp and gn
-     - 1.0 to 4.4 fF each
+     - 1.1 to 4.5 fF each
      - the driver pins sit under each cell
    * - outp, outn
-     - 97.4 fF, 95.1 fF
-     - 7.7 fF between outp and vcas
+     - 152.5 fF, 135.3 fF
+     - 29.9 fF between them, 20.2 fF from outp to vcas, 80 and 65 fF to the tails under them (97.4 and
+       95.1 fF in total with the first-cut lines)
    * - Tails
-     - 26.8 fF (16 units) down to 2.8 fF (1 unit)
+     - 27.6 fF (16 units) down to 2.9 fF (1 unit)
      -
    * - vbn
-     - 843 fF
-     - 663 fF of it to vss
+     - 882 fF
+     - 703 fF of it to vss
    * - vcas
-     - 145 fF
+     - 156 fF
      -
    * - Group drains t1 to t15
      - 356 to 571 fF
      - mostly between neighbouring tracks (t7 to t8 is 258 fF)
    * - Group drains b8, b4, b2, b1, d1
-     - 196, 101, 98, 38 and 52 fF
+     - 196, 101, 98, 38 and 53 fF
      -
