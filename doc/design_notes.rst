@@ -5,7 +5,7 @@ sokmix design notes
 1 Failures met and their fixes
 ==============================
 
-Each entry gives a failure met while building the first cut, its cause and the fix taken. Figures are from
+Each entry gives a failure met while building the circuit, its cause and the fix taken. Figures are from
 schematic runs of the block benches named, unless a run of the whole circuit is named.
 
 1.1 Switch gate drive at slow_cold
@@ -133,7 +133,8 @@ differential peak against R·I of 0.33 V, so the full-code Pout at typical (+0.2
 ideal square wave of the DC current. A block deck of one steering cell of 256 units, fed from an ideal
 current source with 0.5 pF and driven by 30 ps gate edges into the load pair, shows the same swing (0.67 to
 1.27 V at outp) with three solver settings, so it is not a solver artefact. The cause, most likely charge
-moved through the switches from the tail and source nodes at each crossing, was not isolated.
+moved through the switches from the tail and source nodes at each crossing, was not isolated then; section
+1.20 isolates it.
 
 1.12 Decoder in Icarus
 ----------------------
@@ -203,12 +204,230 @@ and 20 Via2 cuts without a Metal2 endcap (V2.c1). The short shapes were the drai
 track lies over their own drain, and the missing endcaps were at the top ends of the group buses. Every stub
 is now at least 0.5 µm long, and every Metal2 end runs 0.065 µm past its Via2.
 
+1.20 Output above the ideal square wave
+---------------------------------------
+
+The full-code Pout lies above that of an ideal square wave of the DC current (at typical, -1.15 dBm against
+-2.78 dBm, 20 µA units, carrier bench, schematic). A diagnostic copy of the carrier run at typical saved the
+channel current (the PSP operating value ids) of all 40 switches and compared the fundamentals over the
+full-code window. The steered channel current (outp side less outn side) has a fundamental of 7.86 mA
+against 6.49 mA for an ideal square wave of ±5.1 mA, 1.7 dB more, and the current through the loads has
+the same fundamental within 0.03 dB, 31° behind it. The excess is in the steered current itself, not in
+feedthrough to the outputs. A single 16-unit cell fed by an ideal current source with ideal 30 ps gate
+edges shows it too (+0.7 dB): at each crossing the tail node first holds back part of the cascode current
+and then releases it into the switch that has just turned on, so charge moves from the edge of each half
+period toward its middle, where it weighs more in the fundamental. The currents through the capacitive paths
+of the output node (gate-drain overlap of the switches, junctions, the next stage) add 4.2 mA at -63° and
+set the phase. The model must take each cell's fundamental from simulation, because the DC current alone
+underestimates it.
+
+1.21 Bias memory at 20 µA units
+-------------------------------
+
+The bias memory in LSB grew with the move to 20 µA units, because the channel charge that a cell returns to
+vbn is set by the unit's area, which stayed at 12 µm², while the LSB current fell by a fifth. The staircase at
+slow_hot with the 20 µA bias and the previous driver read full code entered from 0 at +2.43 LSB, code 128
+entered from 0 at +1.04 LSB and from 255 at -0.91 LSB (staircase bench, schematic).
+
+A diagnostic deck outside the product benches held the array, the 20 steering cells, the 19 charge_comp
+blocks, bias_gen and the load pair, with the switch gates driven by ideal sources as the AND of each bit with a
+2.4 GHz LO, and stepped the codes 0, 255, 128, 0, 128, 0, 255, 8, 255, 57, 24, 255 and 128. It read the total
+output current 3.3 to 6.7 ns after each step, the staircase's window. It takes about 5 CPU minutes a corner.
+Its findings:
+
+- vbn jumps by about 15 mV when cells turn on and by 6 mV when they turn off, and settles within 1 ns to a
+  residue that recovers with a time constant near 7 ns. 1 mV of residue on vbn moves the current by about
+  1%, which is 2.5 LSB at full code.
+- A change of 1% in the compensating charge moves full code entered from 0 by about 1 LSB. The total
+  compensating charge of a 16-unit cell is 79 fC at 1.2 V, of which 46% is overlap charge that scales with
+  vddd (30 fC/V), so the ss corners at 1.08 V are short of charge by about 4.6% and read high.
+- Three changes were tried and dropped. A vbn branch of 60 or 80 units (1.2 or 1.6 mA) shortened the
+  recovery but left full code entered from a low code 1.3 to 1.7 LSB low at typical, because the stronger
+  diode removes charge during the first kick. Compensation devices of 4.8 µm length, which carry less
+  overlap charge, no longer tracked the unit's channel charge and read 3.5 LSB low at slow_hot. A MIM
+  capacitor from the bit to vbn that cancels the overlap charge, with the device enlarged to carry the
+  whole charge as channel charge, over-compensated at every corner (-2.4 LSB at typical, -7.4 LSB at
+  fast_cold).
+
+The compensation of section 1.4 is kept as it was. With the single-stage driver of section 1.23 the staircase at
+slow_hot (extracted core) read code 128 entered from 0 and from 255 at +0.25 and -0.40 LSB from the rising
+staircase's value there, and full code entered from 0 at +0.28 LSB. The larger part of its 2.46 LSB is now the
+bow of the rising staircase (section 1 of the README).
+
+1.22 Fallbacks of the static sweep
+----------------------------------
+
+A fallback to gmin stepping costs far more than its share of the sweep, because ngspice's dynamic gmin
+stepping sets every node to zero and solves the whole circuit again, about 230 iterations plus the 50 of the
+failed direct try, or 10 to 20 ordinary steps. Where the fallbacks fell depended on the driver, the cell size
+and the corner, so no order of the codes avoided them all.
+
+The sweep now runs in half steps. At each half step the bits already carry the next code and a bench source
+ties outp to vdda through 1 Ω, so a switching cell cannot drag the shared output far off in Newton's first
+iterations. That solution starts the whole step, where the tie carries exactly no current and the level is
+read. The post script reads the whole steps only and refuses a point off the half-step grid. Over 22 pairs of
+the same samples, DNL and INL moved by at most 1.1e-4 LSB and the levels by at most 1.9e-4 LSB. With a
+single-stage driver at 25 µA the sweep had no fallback at any corner, and a sample took 33.6, 44.2, 38.5 and
+38.3 CPU seconds at typical, slow_cold, slow_hot and fast_cold, against 28.7, 79.5, 33.1 and 102.9 s before
+(one nominal run and three seeds each, on a shared machine). With the two-stage driver it helped much less,
+and at slow_hot it was slower.
+
+The two samples of the first whole CI run that reached an operating point only through ngspice's transient
+fallback were rerun on the circuit of that run. Typical sample 24 fell back at code 116 (the 8-unit cell
+switching off) and slow_cold sample 28 at code 102 (the 4-unit cell switching on). In both the level agreed
+with the half-step sweep, which needed no fallback there, within 8e-5 LSB, so they had settled.
+
+Tried and dropped: a transient staircase of the 256 codes (levels within 0.005 LSB of the DC sweep where
+settled, but four times the cost per code and unsettled at the thermometer steps, where vcas recovers with a
+time constant near 7 ns), a slower transient with smooth bits ('timestep too small' at code 37), one operating
+point per code (each restarts with gmin stepping), reltol of 1e-3, diode clamps on outp, and weaker or
+stronger ties (0.1 S left 10 fallbacks in 128 codes, 10 S was worse).
+
+1.23 Single-stage driver
+------------------------
+
+The two-stage driver with its dummy chains drew about 11.8 mA from vddd at typical and full code. It was
+replaced by one gated stage per phase whose input is the LO itself, gp = NOR(lo_n, bit_n) and
+gn = NOR(lo_p, bit_n), built from identical slices sized for 1.5 fF per unit of switch gate plus 5 fF of
+stub. The LO PMOS sits next to vddd, so its source and channel see the same potentials whatever the bit, and
+the bit PMOS sits next to the output. The LO load is then the same at every code without a dummy chain.
+These failures were met on the way (block decks and carrier bench, schematic, 25 µA units):
+
+- With the bit low, the overlap of the LO NMOS kicked the gates of off cells at the LO rate, 71 mV peak to
+  peak, and the leakage rose from -80 to -47 dBc. A 0.3 µm NMOS capacitor whose gate is on the opposite LO
+  phase and whose source and drain are on the gate net cancels the kick (6.7 mV differential), and the
+  leakage is -61 to -66 dBc at every corner since.
+- The LO-pin charge of a 16-unit driver was 28% higher with the bit high, from the Miller charge of the middle
+  node and of the output. The same capacitor brings the difference to 9% (17.8 against 16.3 fC at typical).
+  Over the staircase the LO arrival moves by 0.22 ps at typical and 0.36 ps at slow_hot.
+- Pull-downs of 0.4 µm in one finger or 0.5 µm in two left the gates at 54% and 15% of vddd at slow_hot.
+  The pull-down is 0.6 µm in one finger.
+- An LO buffer output stage of 10/12 µm, sized for the estimated load, let lo_n swing only to 0.73 V at
+  slow_hot. The stage is now 28/56 µm in 2 µm fingers, with a 2:1 ratio of PMOS to NMOS, because a lower
+  ratio shortened the LO pulse at 45% duty.
+- A weaker output PMOS in the LO buffer, or a slower second stage, tried for a higher crossing, left the gates
+  at 20 to 32% of vddd at slow_hot or stopped the LO. The crossing stays near 50%.
+
+The rise of a NOR passes two PMOS in series, so the LO drives about twice the gate that an inverter needs
+for the same edge, and the stage stays slow at the ss corners (about 90 ps at slow_hot). A NOR sized for
+60 ps at slow_hot (2.5/4.0/1.0 µm, buffer 40/80 µm) drew about 14 mW from vddd in a block deck, and a NAND and
+inverter without dummy chains about 9.3 mW with 72 ps edges and a crossing of 62%, against about 10 mW for the
+NOR that is used. Dropping only the dummy chains' second stages from the previous driver saved nothing at
+full code (20.94 against 21.02 mW, carrier at typical, extracted core), because the dummy chains are idle
+while every bit is high.
+
+1.24 LO duty and supply margin
+------------------------------
+
+The bench's LO has a duty parameter, lo_duty, the share of the period that lo_p is high, with lo_in_n the
+exact complement. The probes below ran on the carrier bench with the extracted core before the output bus was
+widened, at slow_hot unless named. They fail, and the design notes them as open checks in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 18 18 20
+
+   * - Case
+     - Pout
+     - Change from 50%
+     - Gate low / high
+     - Edges rise / fall
+   * - lo_duty 0.50
+     - -1.06 dBm
+     -
+     - 5.6 / 91.5%
+     - 101 / 93 ps
+   * - lo_duty 0.45
+     - -2.58 dBm
+     - -1.53 dB
+     - 0.8 / 77.3%
+     - not swinging 20 to 80%
+   * - lo_duty 0.55
+     - -2.61 dBm
+     - -1.55 dB
+     - 33.6 / 100.1%
+     - not swinging 20 to 80%
+   * - slow_cold, vddd 1.02 V
+     - -0.70 dBm
+     -
+     - 16.7 / 89.2%
+     - 117 / 108 ps
+
+The cause is the same in every case. Edges of 90 to 110 ps at the ss corners do not fit into a half period
+that the duty has shortened, so a duty error of 5% becomes about 17% at the switch gates. Pout falls by
+three times the 0.5 dB allowed. A driver with 60 ps edges at slow_hot passed the 45% case in a block deck
+(gates at 2.0 and 96.6%), at about 14 mW from vddd. The staircase at slow_hot with 45% duty (single-stage
+driver, 25 µA units, schematic) moved AM-PM from 4.01 to 0.67° and the amplitude error from 3.40 to
+6.99 LSB.
+
+1.25 Crossed corners
+--------------------
+
+The carrier bench, which holds every block of the IP, ran once outside CI at the crossings that the
+specification's ranges allow, with the extracted core before the output bus was widened. The locked corners
+were not changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Crossing
+     - Pout
+     - Leakage
+     - Power
+     - Gate low / high
+     - Tail margin
+   * - ff, 105 °C, 1.08 V
+     - -0.74 dBm
+     - -63.8 dBc
+     - 15.6 mW
+     - 0.4 / 100.6%
+     - -10 mV
+   * - ss, -40 °C, 1.08 V, res and cap bcs
+     - -0.98 dBm
+     - -61.7 dBc
+     - 13.8 mW
+     - 2.3 / 95.1%
+     - -74 mV
+   * - ff, -40 °C, 1.32 V, res and cap wcs
+     - -0.11 dBm
+     - -62.5 dBc
+     - 21.7 mW
+     - -0.3 / 101.5%
+     - +220 mV
+   * - tt, 25 °C, vdda 1.08 V, vddd 1.32 V
+     - -0.44 dBm
+     - -60.7 dBc
+     - 19.6 mW
+     - -0.2 / 101.1%
+     - +144 mV
+   * - tt, 25 °C, vdda 1.32 V, vddd 1.08 V
+     - -0.32 dBm
+     - -61.9 dBc
+     - 16.3 mW
+     - 0.9 / 98.6%
+     - -54 mV
+
+No block stopped working and no row of the carrier bench was missed at a crossing. The supply power row
+applies at typical only. The tail margin is negative wherever vddd is 1.08 V, as at the locked ss corners,
+which signoff/pending lists. The staircase and static benches were not run at the crossings.
+
+1.26 Probes inside the drawn core
+---------------------------------
+
+Magic flattens the core, so a net inside a steering cell subcircuit, xcell_t1/tail, comes back as
+xcell_t1_tail, and the benches' probes found no such net. circuits/core.sp now holds the cascodes and
+switches directly, with tail nets named tail_t1 to tail_d1 in the schematic and in the extracted netlist.
+The devices are renumbered in extraction, so the carrier bench reads the cascode's V_DSAT from bias_gen's
+vcas replica, which runs at the cascodes' current density and V_GS.
+
+
 2 Drawn core
 ============
 
 layout/core.py draws the core, which holds the 256 unit sources and the cascodes and switch pairs of the 20
 steering cells, with gdstk on the kit's own layer numbers. Its schematic is circuits/core.sp, which
-instantiates source_array and steer_cell. signoff/core.toml checks it with the kit's KLayout DRC deck,
+instantiates source_array and holds the cascodes and switches (section 1.26). signoff/core.toml checks it with the kit's KLayout DRC deck,
 Magic extraction and netgen LVS, and simulates the extracted netlist (capacitance only) in its one bench.
 The core measures 217.4 µm by 103.6 µm (22,523 µm²).
 

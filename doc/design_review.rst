@@ -7,7 +7,8 @@ sokmix design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand from the kit's model files and Liberty, and
-reported only faults they could show. A second reading of the plan added findings R10 and R11. The table
+reported only faults they could show. A second reading of the plan added findings R10 and R11, and a review of
+the first whole circuit at four corners added R12 to R18. The table
 below gives each finding with its failing case, severity, the fix taken, and the run that covers it.
 
 .. list-table::
@@ -30,8 +31,8 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - At slow_cold a switch-gate crossing at 70% of vddd pulls the tail below the array drain, so the
        cascode cuts off twice per LO cycle.
      - medium-high
-     - Drivers with a fast rise and a slow fall, crossing at 85% of vddd or higher. The present driver
-       crosses at 67 to 71%, and the margin is negative at the ss corners (listed as pending).
+     - Drivers with a fast rise and a slow fall, crossing at 85% of vddd or higher. The single-stage driver
+       crosses at 49 to 52%, and the margin is negative at the ss corners (listed as pending).
      - carrier bench, tail_margin_mv and gate_cross_pct
    * - R3
      - The code-0 phasor adds to every code. At -50 dBc it is 5.8° at code 8 in quadrature.
@@ -47,8 +48,8 @@ below gives each finding with its failing case, severity, the fix taken, and the
    * - R5
      - 40 ps switch-gate edges need about 9 mW of drivers, and the total passes 18 mW.
      - high
-     - 60 ps edges at slow_hot, within the loss line. The present driver gives 65 and 76 ps there and
-       23.7 mW in all (both listed as pending).
+     - 60 ps edges at slow_hot, within the loss line. The single-stage driver gives about 100 and 93 ps
+       there (listed as pending) and 17.9 mW in all (R12).
      - carrier bench, power_mw at typical; gate_rise_ps and gate_fall_ps at slow_hot
    * - R6
      - A unit sized at 25 °C has σ(ΔI/I) of 2.5% at -40 °C, which gives a 12 to 23% chance of one failing
@@ -89,4 +90,66 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - The drawn core is to hold the cascodes and switch pairs of all 20 cells with the sources, with gate,
        tail and output wiring, and its extracted netlist is to serve the carrier, staircase and model
        benches.
-     - layout stage (not built yet; listed as pending)
+     - signoff/core.toml (DRC, LVS and the group-current row on the extracted core); the carrier, staircase
+       and static benches run on the extracted core
+   * - R12
+     - The whole circuit drew 23.7 mW at typical and full code, because about 4.1 pF was charged from vddd
+       every LO cycle: switch gates, driver stages, live and dummy chains on both LO phases, and the LO
+       buffer.
+     - high
+     - A 20 µA unit (5.1 mA full scale) with 1.2 µm switches, one gated stage per phase on the LO itself
+       with no dummy chain, and bias branches of 0.4 and 0.1 mA. 17.9 mW, which meets the row; the aim of
+       16.5 mW is not met (listed as pending).
+     - carrier bench, power_mw at typical; the table of power by block in the README
+   * - R13
+     - Bias memory: code 128 entered from 0 read +1.89 LSB at slow_hot, because the overlap share of the
+       charge compensation scales with vddd and does not track over the corners. A polar transmitter sends
+       codes in any order.
+     - medium
+     - The staircase adds full code entered from 0 and code 8 entered from full code, so the largest steps
+       count in amam_error_lsb at every corner. A diagnostic deck found the overlap share to be 46% of the
+       compensating charge. Three changes of the compensation and the vbn branch did not track over the
+       corners and were dropped (design notes 1.21); the function row is listed as pending.
+     - staircase bench, amam_error_lsb and its step table
+   * - R14
+     - Compression at the ss corners: the rising staircase bowed by up to 1.3 LSB at mid codes, with outp
+       dipping to 0.61 V at slow_cold and full code.
+     - medium
+     - The 20 µA unit shrinks the swing by a fifth. With the single-stage driver the bow at slow_hot is
+       2.24 LSB at code 123, now the larger part of the amplitude error, while the entries from 0 and 255 add
+       +0.25 and -0.40 LSB to it. The slow edges and the crossing near 50% at ss let the tail dip at every
+       crossing; the mechanism was not isolated with ideal sources (listed as pending).
+     - staircase bench at slow_hot and slow_cold, step table
+   * - R15
+     - The drivers sat close to a cliff: at slow_cold with vddd at 1.02 V the gates stayed above 37%, and a
+       45% LO duty with 50 ps edges at slow_hot cost 4.9 dB of Pout.
+     - medium
+     - The bench's LO duty is a parameter (lo_duty). With the single-stage driver the gates fall to 16.7%
+       at 1.02 V, and Pout moves by 1.53 and 1.55 dB at 45% and 55% duty against the 0.5 dB allowed
+       (listed as pending).
+     - carrier bench with --at lo_duty=0.45,0.55 at slow_hot and --at vddd=1.02 at slow_cold (design notes
+       1.24)
+   * - R16
+     - Pout at typical lay 1.5 dB above an ideal square wave of the DC current, and outp swung above vdda,
+       with no cause on record; the model must carry it.
+     - low
+     - Explained by a run: the switches' channel current itself carries a fundamental 1.7 dB above the
+       square wave, because the tail node holds back current at each crossing and releases it into the
+       switch that has just turned on (design notes 1.20). The carrier bench prints the largest drain-gate
+       and drain-source voltage of any switch and cascode, held against the 1.65 V of the kit's process
+       specification (section 2.1).
+     - carrier bench, switch_vdg_max_v and switch_vds_max_v at fast_cold
+   * - R17
+     - A static sample took 1.5 to 5 CPU minutes, most of it in gmin-stepping fallbacks, and the whole CI
+       run took 82 minutes.
+     - medium
+     - The DC sweep runs in half steps with outp tied to vdda at each half step, which removed every
+       fallback with the single-stage driver (design notes 1.22). The CI time is recorded in the README.
+     - a timed CI run
+   * - R18
+     - Only the four locked corners were run; a block might stop working at a crossing of the ranges.
+     - medium
+     - The carrier bench ran once at five crossings (ff hot at 1.08 V, the passives against the
+       transistors, vdda and vddd crossed). No block stopped working and no row was missed (design notes
+       1.25).
+     - carrier bench at the crossings, outside CI

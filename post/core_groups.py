@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from post.samples import run_folder
+from post.report import print_figures
 from post.waveform import BadData, read_table
 
 # Switching cells in the order of the sweep's steps 1 to 19, with their units.
@@ -34,14 +34,7 @@ def figures(path):
 
 
 def main():
-    try:
-        found = figures(run_folder() / "core_groups.dat")
-    except BadData as error:
-        print(f"core_groups post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("core_groups", figures, "core_groups.dat")
 
 
 if __name__ == "__main__":

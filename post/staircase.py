@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from post.report import print_figures
 from post.samples import LO_PERIOD, bit_names, phasor, run_folder, sample_windows
 from post.spectrum import phase_difference_deg
 from post.waveform import BadData, crossings, read_table, window
@@ -82,14 +83,7 @@ def figures(path):
 
 
 def main():
-    try:
-        found = figures(run_folder() / "staircase.dat")
-    except (BadData, OSError) as error:
-        print(f"staircase post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("staircase", figures, "staircase.dat")
 
 
 if __name__ == "__main__":

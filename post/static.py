@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 from post.linearity import end_point, worst
-from post.samples import bit_names, code_of, run_folder
+from post.report import print_figures
+from post.samples import bit_names, code_of
 from post.waveform import BadData, read_table
 
 
@@ -31,14 +32,7 @@ def figures(path):
 
 
 def main():
-    try:
-        found = figures(run_folder() / "static.dat")
-    except BadData as error:
-        print(f"static post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("static", figures, "static.dat")
 
 
 if __name__ == "__main__":

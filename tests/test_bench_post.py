@@ -83,15 +83,20 @@ def test_static_half_steps_are_left_out(tmp_path):
     assert held == pytest.approx(plain, abs=1e-12)
 
 
+def overwrite(path, line, column, word):
+    """Replace one word of a written table, for garbled-input cases."""
+    text = path.read_text().splitlines()
+    row = text[line].split()
+    row[column] = word
+    text[line] = " ".join(row)
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
 def test_static_step_off_the_half_grid_fails(tmp_path):
     path = static_table(tmp_path / "static.dat", np.arange(256), 0.001 + 0.00125 * np.arange(256), held=True)
-    text = path.read_text().splitlines()
-    row = text[41].split()
-    row[0] = "2.0300000000e+01"
-    text[41] = " ".join(row)
-    path.write_text("\n".join(text) + "\n")
     with pytest.raises(BadData):
-        static.figures(path)
+        static.figures(overwrite(path, 41, 0, "2.0300000000e+01"))
 
 
 def test_static_missing_or_repeated_code_fails(tmp_path):
@@ -104,13 +109,8 @@ def test_static_missing_or_repeated_code_fails(tmp_path):
 
 def test_static_bit_between_levels_fails(tmp_path):
     path = static_table(tmp_path / "static.dat", np.arange(256), 0.001 + 0.00125 * np.arange(256))
-    text = path.read_text().splitlines()
-    row = text[40].split()
-    row[5] = "0.6"
-    text[40] = " ".join(row)
-    path.write_text("\n".join(text) + "\n")
     with pytest.raises(BadData):
-        static.figures(path)
+        static.figures(overwrite(path, 40, 5, "0.6"))
 
 
 # ----------------------------------------------------------------------------

@@ -13,8 +13,8 @@ gate is the AND of its cell's bit with the LO, so an off cell carries no current
  lo_in_p/n ──► lo_buffer ──► lo_p, lo_n ──► cell_driver ×20 ──► gp, gn            charge_comp ×19
  iref ──────► bias_gen ──► vbn, vcas ─────────────────────────────┼──────────────────────┘
                    │                                              ▼
-                   └──► source_array (16×16 units) ──► steer_cell ×20 ──► outp, outn
-                                                       load_pair (2 × 50 Ω rppd to vdda)
+                   └──────────────► core (16×16 units, 20 cascodes and switch pairs) ──► outp, outn
+                                    load_pair (2 × 50 Ω rppd to vdda)
 ```
 
 ## 1 Results
@@ -86,17 +86,18 @@ inverter-delay tables to build/sizing/, and `make layout` writes the core's GDS 
 
 ## 3 Design
 
-The unit current is 25 µA, so full scale is 255 units, 6.375 mA, into two rppd loads of 50 Ω. The blocks
-below are each one subcircuit in circuits/, and sokmix.sp joins them with estimated wire loads and 51 pF of
-MIM decoupling on each supply.
+The unit current is 20 µA, so full scale is 255 units, 5.1 mA, into two rppd loads of 50 Ω. It was 25 µA in
+the first cut; the lower current pays for the supply power with part of the Pout margin, and it shrinks the
+output swing, the switches and their drivers together. The blocks below are each one subcircuit in circuits/,
+and sokmix.sp joins them with 51 pF of MIM decoupling on each supply and estimated wire loads on the nets
+outside the drawn core.
 
 | Block | Function |
 |---|---|
-| bias_gen | wide-swing cascode bias from the 100 µA reference; vbn from a 32-unit diode branch and vcas from a replica diode, each with 10 pF of MIM |
+| bias_gen | wide-swing cascode bias from the 100 µA reference; vbn from a 20-unit diode branch (0.4 mA) and vcas from a replica diode (0.1 mA), each with 10 pF of MIM |
 | lo_buffer | two chains of three inverters with cross-coupled alignment on the first two stages, from lo_in_p and lo_in_n to the 20 drivers |
-| cell_driver | gp = bit·lo_p and gn = bit·lo_n from a NAND and an inverter; with the bit low the LO edges drive a matched dummy chain and load, so the LO load and the vddd current do not depend on the code; a weaker pull-down in the inverter lifts the crossing of gp and gn |
-| steer_cell | cascode under an NMOS switch pair, scaled by the cell's units |
-| source_array | 256 unit sources (10 µm by 1.2 µm), each group of 16 placed common-centroid, 4 units in each quadrant |
+| cell_driver | one gated stage per phase, gp = NOR(lo_n, bit_n) and gn = NOR(lo_p, bit_n), whose input is the LO itself, so the LO load does not depend on the code; a small NMOS capacitor on the opposite phase cancels the LO's overlap kick on the gates of off cells |
+| core | the drawn core: 256 unit sources (10 µm by 1.2 µm, each group of 16 common-centroid with 4 units in each quadrant, one ring of dummies) and the cascode and switch pair of each of the 20 cells; laid out by layout/core.py and simulated as extracted |
 | charge_comp | compensation channels driven by the inverted bit, which absorb the charge that a cell returns to vbn and vcas when it turns on |
 | load_pair | two rppd resistors of 50 Ω from vdda |
 | decoder | registered binary-to-thermometer decoder in SystemVerilog; the binary bits are registered on the same edge |
@@ -105,13 +106,22 @@ The charge compensation is what lets the array switch whole cells off. An off ce
 units and cascode sit in triode, and turning it on returns their channel charge onto the bias lines. Without
 compensation a step from code 0 to 128 left the output 7.3 LSB high in the window where the staircase
 measures it. Each switching cell therefore drives, from its inverted bit, NMOS channels sized at a fixed share
-of its own unit and cascode area, which form as the cell turns on and take up about the same charge.
+of its own unit and cascode area, which form as the cell turns on and take up about the same charge. Part of
+that charge is overlap charge, which scales with vddd, so the balance does not hold over the corners (design
+notes 1.21).
+
+The table below gives the supply power of each block at typical and full code. It comes from a diagnostic
+copy of the carrier run at typical with the extracted core, in which bias_gen and lo_buffer were fed through
+their own 0 V probes; the drivers' share is the rest of vddd, and the bench's reference current is counted on
+vdda as the carrier bench counts it.
+
+POWER_TABLE
 
 ## 4 Repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block, and the top sokmix.sp |
+| circuits/ | one SPICE subcircuit per block, the core's schematic and the top sokmix.sp |
 | layout/ | the gdstk script that draws the core, and the script that renders its picture |
 | rtl/ | the registered decoder |
 | benches/ | the static, carrier and staircase decks, the bench interface and the decoder's co-simulation glue |
