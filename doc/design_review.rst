@@ -109,16 +109,18 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - The staircase adds full code entered from 0 and code 8 entered from full code, so the largest steps
        count in amam_error_lsb at every corner. A diagnostic deck found the overlap share to be 46% of the
        compensating charge. Three changes of the compensation and the vbn branch did not track over the
-       corners and were dropped (design notes 1.21); the function row is listed as pending.
+       corners and were dropped (design notes 1.21). Full code entered from 0 reads -4.59 LSB at fast_cold
+       and code 128 entered from 255 +3.15 LSB at slow_cold (extracted core); the function row is listed
+       as pending.
      - staircase bench, amam_error_lsb and its step table
    * - R14
      - Compression at the ss corners: the rising staircase bowed by up to 1.3 LSB at mid codes, with outp
        dipping to 0.61 V at slow_cold and full code.
      - medium
      - The 20 µA unit shrinks the swing by a fifth. With the single-stage driver the bow at slow_hot is
-       2.24 LSB at code 123, now the larger part of the amplitude error, while the entries from 0 and 255 add
-       +0.25 and -0.40 LSB to it. The slow edges and the crossing near 50% at ss let the tail dip at every
-       crossing; the mechanism was not isolated with ideal sources (listed as pending).
+       2.35 LSB at mid codes on the extracted core, the larger part of the 2.66 LSB there. The slow edges and
+       the crossing near 50% at ss let the tail dip at every crossing; the mechanism was not isolated with
+       ideal sources (listed as pending).
      - staircase bench at slow_hot and slow_cold, step table
    * - R15
      - The drivers sat close to a cliff: at slow_cold with vddd at 1.02 V the gates stayed above 37%, and a

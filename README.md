@@ -19,45 +19,50 @@ gate is the AND of its cell's bit with the LO, so an off cell carries no current
 
 ## 1 Results
 
-The table below gives the main figures. Every figure comes from the schematic with estimated wire loads,
-because no block is drawn yet. The runs are `signoff sim signoff/sokmix.toml carrier` and `... staircase` at
-the four corners, and `... static --samples 0` at the four corners for the nominal static figures. The static
-figures with mismatch come from the 30 samples per corner of a whole CI run (section 5).
+The table below gives the main figures of the whole circuit. They come from one whole CI run (`.ci/run` in a
+fresh clone, section 5), in which the core is simulated as extracted from its layout (capacitance only) and
+every other block from its schematic. The static figures are the worst of 30 mismatch samples per corner.
 
-| Figure | Typical | Worst corner | Limit | Run |
+| Figure | Typical | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Full-code output power | +0.65 dBm | +0.13 dBm (slow_hot) | at least -4 dBm | carrier |
-| Carrier leakage at code 0 | -81.4 dBc | -77.3 dBc (slow_hot) | at most -40 dBc | carrier |
-| Supply power at full code | 23.7 mW | | at most 18 mW (not met) | carrier |
-| AM-PM over the staircase | 3.27° | 4.77° (slow_cold) | at most 8° (stretch 3°) | staircase |
-| Amplitude error over the staircase | 0.80 LSB | 1.89 LSB (slow_hot) | at most 2 LSB | staircase |
-| Static DNL, nominal | 0.010 LSB | 0.011 LSB (fast_cold) | at most 0.5 LSB | static, no mismatch |
-| Static INL, nominal | 0.076 LSB | 0.126 LSB (slow_hot) | at most 1.0 LSB | static, no mismatch |
-| Static DNL, 30 samples per corner | 0.06 to 0.23 LSB | 0.28 LSB (fast_cold) | at most 0.5 LSB | CI run of section 5 |
-| Static INL, 30 samples per corner | 0.13 to 0.43 LSB | 0.51 LSB (slow_cold) | at most 1.0 LSB | CI run of section 5 |
+| Full-code output power | -0.46 dBm | -1.17 dBm (slow_hot) | at least -4 dBm | carrier |
+| Carrier leakage at code 0 | -61.3 dBc | -61.3 dBc (typical) | at most -40 dBc | carrier |
+| Supply power at full code | 17.92 mW | | at most 18 mW | carrier |
+| AM-PM over the staircase | 3.66° | 3.66° (typical) | at most 8° (stretch 3°, missed at typical and fast_cold) | staircase |
+| Amplitude error over the staircase | 0.93 LSB | 4.59 LSB (fast_cold) | at most 2 LSB (not met at slow_cold, slow_hot and fast_cold) | staircase |
+| Static DNL, 30 samples per corner | 0.23 LSB | 0.29 LSB (fast_cold) | at most 0.5 LSB | static |
+| Static INL, 30 samples per corner | 0.29 LSB | 0.34 LSB (slow_cold) | at most 1.0 LSB | static |
+
+The amplitude error is 0.93, 3.15, 2.66 and 4.59 LSB at typical, slow_cold, slow_hot and fast_cold. At
+fast_cold and slow_cold it comes from the memory of large code steps: full code entered from 0 reads -4.59 LSB
+at fast_cold, and code 128 entered from 255 reads +3.15 LSB at slow_cold. The charge compensation carries
+overlap charge that scales with vddd, so it over-compensates at 1.32 V and does not balance at 1.08 V (design
+notes 1.21). At slow_hot the rising staircase bows by up to 2.35 LSB at mid codes. The row is listed in
+signoff/pending.
 
 The design checks of the review findings come from the same runs.
 
-| Check | Typical | Other corners | Plan | Run |
+| Check | Typical | Other corners | Plan | Bench |
 |---|---|---|---|---|
-| vbn drift over the Pout window (R1) | 0.028 mV | at most 0.079 mV | at most 1 mV | carrier |
-| Least cascode margin over an LO cycle (R2) | 98 mV | -32 mV (slow_cold), -41 mV (slow_hot) | positive (not met) | carrier |
-| Lowest crossing of gp and gn (R2) | 66.8% | 67.3 to 71.3% | at least 85% (not met) | carrier |
-| Leakage phase at code 8 (R3) | 0.16° | at most 0.25° | | carrier |
-| Phase at code 8 (R3) | 2.94° | 1.94 to 4.66° | | staircase |
-| vddd minimum during the staircase (R4) | 1.189 V | 1.073 V (slow_cold and slow_hot) | | staircase |
-| Spread of lo_p arrival over the steps (R4) | 0.22 ps | at most 0.17 ps | | staircase |
-| Switch-gate 20 to 80% edge (R5) | 39.0 ps rise, 44.0 ps fall | 64.7 ps rise, 75.5 ps fall (slow_hot) | at most 60 ps at slow_hot (not met) | carrier |
-| Code 128 entered from 255 and from 0 (R10) | -0.80 and +0.51 LSB | +0.04 and +1.89 LSB (slow_hot) | counted in the amplitude error | staircase |
-
-At both ss corners the staircase bows by up to 1.4 LSB at mid codes, which is most of the amplitude
-error there. No row of the whole circuit is judged on the extracted layout or the model yet.
+| vbn drift over the Pout window (R1) | 0.016 mV | at most 0.092 mV | at most 1 mV | carrier |
+| Least cascode margin over an LO cycle (R2) | +52 mV | -90 mV (slow_cold), -120 mV (slow_hot), +258 mV (fast_cold) | positive (not met) | carrier |
+| Lowest crossing of gp and gn (R2) | 50.5% | 47.8 to 51.2% | at least 85% (not met) | carrier |
+| Leakage phase at code 8 (R3) | 1.58° | at most 1.49° | | carrier |
+| Phase at code 8 (R3) | 3.66° | 1.85 to 3.08° | | staircase |
+| vddd minimum during the staircase (R4) | 1.192 V | 1.075 V (slow_cold and slow_hot) | | staircase |
+| Spread of lo_p arrival over the steps (R4) | 0.20 ps | at most 0.42 ps | | staircase |
+| Switch-gate 20 to 80% edge (R5) | 63.7 ps rise, 57.6 ps fall | 102.1 ps rise, 93.9 ps fall (slow_hot) | at most 60 ps at slow_hot (not met) | carrier |
+| Largest drain-gate and drain-source voltage of a switch (R16) | 1.30 and 1.29 V | 1.48 and 1.46 V (fast_cold) | at most 1.65 V, the kit's rating | carrier |
+| Code 128 entered from 255 and from 0 (R10) | +0.09 and +0.54 LSB | +3.15 and +2.06 LSB (slow_cold) | counted in the amplitude error | staircase |
+| Full code entered from 0 (R13) | -0.93 LSB | -4.59 LSB (fast_cold), -2.43 LSB (slow_cold) | counted in the amplitude error | staircase |
 
 The drawn core has its own configuration, signoff/core.toml, whose one row is judged on the extracted layout.
+The same CI run ended SIGNOFF PASS on it: no DRC error, an LVS match of 316 devices and 45 ports, and the
+planted layout fault caught.
 
-| Figure | Typical | Worst corner | Limit | Run |
-|---|---|---|---|---|
-| Group-current error, 30 samples per corner | 0.161 LSB | 0.197 LSB (fast_cold) | at most 0.5 LSB | `signoff run signoff/core.toml`, extracted |
+| Figure | Worst corner | Limit | Run |
+|---|---|---|---|
+| Group-current error, 30 samples per corner | 0.212 LSB (fast_cold) | at most 0.5 LSB | `signoff run signoff/core.toml`, extracted |
 
 ## 2 Getting started
 
@@ -115,7 +120,19 @@ copy of the carrier run at typical with the extracted core, in which bias_gen an
 their own 0 V probes; the drivers' share is the rest of vddd, and the bench's reference current is counted on
 vdda as the carrier bench counts it.
 
-POWER_TABLE
+| Block | Supply | Current | Power |
+|---|---|---|---|
+| Array and load pair | vdda | 5.23 mA | 6.28 mW |
+| bias_gen | vdda | 0.56 mA | 0.67 mW |
+| Reference current (bench, returned to vdda) | vdda | 0.10 mA | 0.12 mW |
+| lo_buffer | vddd | 3.44 mA | 4.13 mW |
+| Drivers, charge_comp and the bench's bit buffers | vddd | 5.60 mA | 6.72 mW |
+| Total | | | 17.92 mW |
+
+The LO buffer and the drivers take 10.85 mW, of which the switch gates and their wiring alone are about
+3.2 mW (a block deck at typical). The rise of the gated stage passes two PMOS in series, so the LO drives about
+twice the gate that an inverter would need, and the LO buffer is the largest single consumer (design notes
+1.23). The total meets the specification's 18 mW with 0.08 mW to spare, short of the aim of 16.5 mW.
 
 ## 4 Repository
 
@@ -137,9 +154,14 @@ POWER_TABLE
 on each configuration in signoff/, and prints signoff/pending. signoff/pending lists every row that is not met
 yet, with its best figure, and every part of the specification that is not built yet.
 
-The static bench sets the length of a CI run: 30 mismatch samples at each of four corners, each a DC sweep of
-256 codes that takes about 1.5 to 5 CPU minutes. A whole run of `.ci/run` in a fresh clone with an empty HOME took 82 minutes on 8 cores and ended SIGNOFF OPEN, with every failing row on the pending list. It ran the four staircases, the four carriers and the 120 static samples. The aim of 30 minutes is not met, and
-signoff/pending says so. The design notes explain where the static bench's time goes.
+The configurations run side by side. A whole run of `.ci/run` in a fresh clone with an empty HOME and the
+shared folder beside it took 84 minutes on 8 cores (5,090 s, with one diagnostic simulation running beside it
+for its first 55 minutes). signoff/core.toml ended SIGNOFF PASS and signoff/sokmix.toml SIGNOFF OPEN, with
+every failing row on the pending list, and the run exited 0. The aim of 45 minutes is not met, and
+signoff/pending says so.
 
-signoff/core.toml adds 120 runs of the core's own bench, about 10 to 25 s each, which took 16 minutes on
-two cores of a busy machine.
+Most of the time goes to three things. Each staircase runs about 50 minutes on one core, and the four start
+first. The 120 static samples took 95 to 260 s of wall time each on average per corner, on a machine that
+was also running the staircases; at slow_cold on the extracted core the half-step sweep of design note 1.22
+still falls back to gmin stepping at some codes, and one sample took 19 minutes. The carrier bench runs after
+the static samples, and the planted circuit fault reruns it at four corners (10 minutes).
