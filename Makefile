@@ -65,7 +65,7 @@ doc/core_layout.png: $(BUILD)/layout/core.gds layout/picture.py
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
 # ----------------------------------------------------------------------------
-typical: setup rtl
+typical: setup rtl layout
 	signoff sim signoff/sokmix.toml static --corner typical --samples 0
 	signoff sim signoff/sokmix.toml carrier --corner typical
 	signoff sim signoff/sokmix.toml staircase --corner typical
@@ -86,7 +86,7 @@ signoff: setup rtl layout
 # ----------------------------------------------------------------------------
 # Long record: 300 mismatch samples of the static bench at slow_cold
 # ----------------------------------------------------------------------------
-static300: setup rtl
+static300: setup rtl layout
 	signoff sim signoff/sokmix.toml static --corner slow_cold --samples 300
 
 clean:
