@@ -270,7 +270,10 @@ the same samples, DNL and INL moved by at most 1.1e-4 LSB and the levels by at m
 single-stage driver at 25 µA the sweep had no fallback at any corner, and a sample took 33.6, 44.2, 38.5 and
 38.3 CPU seconds at typical, slow_cold, slow_hot and fast_cold, against 28.7, 79.5, 33.1 and 102.9 s before
 (one nominal run and three seeds each, on a shared machine). With the two-stage driver it helped much less,
-and at slow_hot it was slower.
+and at slow_hot it was slower. In the whole CI run on the extracted core the samples took 95 to 262 s of wall time on
+average per corner, on a machine that also ran the four staircases, and at slow_cold some codes still fell back
+to gmin stepping (one sample took 19 minutes). Why the extracted core brings the fallbacks back was not
+examined.
 
 The two samples of the first whole CI run that reached an operating point only through ngspice's transient
 fallback were rerun on the circuit of that run. Typical sample 24 fell back at code 116 (the 8-unit cell

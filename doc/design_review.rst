@@ -146,7 +146,9 @@ below gives each finding with its failing case, severity, the fix taken, and the
        run took 82 minutes.
      - medium
      - The DC sweep runs in half steps with outp tied to vdda at each half step, which removed every
-       fallback with the single-stage driver (design notes 1.22). The CI time is recorded in the README.
+       fallback with the single-stage driver on the schematic (design notes 1.22). On the extracted core
+       some remain at slow_cold, and the whole CI run took 84 minutes against the aim of 45 (listed as
+       pending).
      - a timed CI run
    * - R18
      - Only the four locked corners were run; a block might stop working at a crossing of the ranges.
