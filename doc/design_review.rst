@@ -56,7 +56,8 @@ below gives each finding with its failing case, severity, the fix taken, and the
        DNL sample over 30 seeds.
      - medium
      - σ(ΔI/I) at most 1.9% at -40 °C, W·L at least 4 µm².
-     - static bench, 30 samples at four corners; a recorded 300-sample run at slow_cold
+     - static bench, 30 samples at four corners; a recorded 300-sample run at slow_cold (make static300,
+       not run yet; listed as pending)
    * - R7
      - A compression fit through code 255 makes the model agreement row read its own fit residual.
      - medium
