@@ -84,7 +84,7 @@ The project needs these tools on the machine:
 | Icarus Verilog 13 | the decoder in co-simulation |
 | IHP SG13G2 under `$PDK_ROOT` | devices, models and the kit's standard cells |
 | Python 3 with venv | measurement scripts, sizing tables, the layout and tests (numpy, scipy, matplotlib, pytest, gdstk) |
-| KLayout | the picture of the layout in doc/ (`make picture`) |
+| KLayout, Magic and Netgen | the DRC, extraction and LVS of the core that `signoff` runs, and the picture of the layout in doc/ (`make picture`) |
 
 `make signoff` runs `signoff run` on each configuration in signoff/, `make sizing` writes the gm/ID and
 inverter-delay tables to build/sizing/, and `make layout` writes the core's GDS to build/layout/.
