@@ -424,6 +424,13 @@ switches directly, with tail nets named tail_t1 to tail_d1 in the schematic and 
 The devices are renumbered in extraction, so the carrier bench reads the cascode's V_DSAT from bias_gen's
 vcas replica, which runs at the cascodes' current density and V_GS.
 
+1.27 Loop over cells in the carrier's control block
+--------------------------------------------------
+
+The first loop that finds the largest switch and cascode voltages wrote v(xdut.xcell_$cell.tail), and ngspice
+read the variable as cell.tail, so the run failed with 'no such variable'. Braces end the name:
+v(xdut.xcore.tail_{$cell}). The running maxima also started at 0, which hid a cascode drain-gate voltage that
+stays negative; they now start at -10 V, below any real value.
 
 2 Drawn core
 ============
