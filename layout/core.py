@@ -41,7 +41,14 @@ BUS_PITCH   = 0.48
 CELLS       = [f"t{k}" for k in range(1, 16)] + ["b8", "b4", "b2", "b1", "d1"]
 LEFT_CELLS  = 10
 UNITS       = [16] * 15 + [8, 4, 2, 1, 1]
-CELL_Y      = -20.6
+CASCODE_UNIT = 8.0
+SWITCH_UNIT  = 1.2
+CELL_GAP     = 2.2
+CASCODE_TOP  = 16.0
+SWITCH_P_Y   = -6.3
+SWITCH_N_Y   = -12.6
+PIN_Y        = SWITCH_N_Y - 2.1
+CELL_Y       = -13.0 - CASCODE_TOP
 SLOT_Y      = -6.6
 OUT_WIDTH   = 2.6
 VSS_WIDTH   = 2.9
@@ -138,36 +145,51 @@ def fingers(x, y, count, width, length, gate_x):
 # ----------------------------------------------------------------------------
 # Steering cell: cascode over the switch pair, origin at the cascode's Activ
 # ----------------------------------------------------------------------------
+# Fingers carry two units of cascode and four units of switch, because every
+# finger is a device of its own in the extracted netlist and the benches' time
+# grows with their count.
+def finger_count(units, per_finger):
+    return max(1, units // per_finger)
+
+
+def cell_width(units):
+    return 0.30 + 0.58 * finger_count(units, 2)
+
+
 def steering(x, y, units, slot_y):
-    width = 0.30 + 0.58 * units
+    cascodes, switches = finger_count(units, 2), finger_count(units, 4)
+    cascode_height = CASCODE_UNIT * units / cascodes
+    switch_height = SWITCH_UNIT * units / switches
+    width = cell_width(units)
     gate_p, gate_n, link = x + width + 0.5, x + width + 1.0, x - 0.5
 
     # cascode, source bar on top and tail bar below
-    strips = fingers(x, y, units, 8.0, 0.2, x + width + 0.4)
+    top = y + cascode_height
+    strips = fingers(x, y, cascodes, cascode_height, 0.2, x + width + 0.4)
     for j, strip in enumerate(strips):
-        via(VIA1, strip, y + (7.40 if j % 2 == 0 else 0.60))
-    box(METAL2, link - 0.15, y + 7.25, strips[-1 if units % 2 == 0 else -2] + 0.13, y + 7.55)
-    box(METAL2, link - 0.15, y + 0.45, strips[-1 if units % 2 == 1 else -2] + 0.13, y + 0.75)
+        via(VIA1, strip, top - 0.60 if j % 2 == 0 else y + 0.60)
+    box(METAL2, link - 0.15, top - 0.75, strips[-1 if cascodes % 2 == 0 else -2] + 0.13, top - 0.45)
+    box(METAL2, link - 0.15, y + 0.45, strips[-1 if cascodes % 2 == 1 else -2] + 0.13, y + 0.75)
     box(METAL2, x + width + 0.25, y - 0.81, x + width + 0.55, y - 0.31)
     via(VIA2, x + width + 0.4, y - 0.56)
 
     # switch pair, tail bar on top and output bar below
-    for offset, gate_x in ((-2.7, gate_p), (-5.4, gate_n)):
-        switch_y = y + offset
-        strips = fingers(x, switch_y, units, 1.2, 0.13, gate_x)
+    for switch_y, gate_x in ((y + SWITCH_P_Y, gate_p), (y + SWITCH_N_Y, gate_n)):
+        strips = fingers(x, switch_y, switches, switch_height, 0.13, gate_x)
+        tail_y = switch_y + switch_height - 0.20
         for j, strip in enumerate(strips):
             if j % 2 == 0:
-                via(VIA1, strip, switch_y + 1.0)
+                via(VIA1, strip, tail_y)
             else:
                 via(VIA1, strip, switch_y + 0.2)
                 via(VIA2, strip, switch_y + 0.2)
-        box(METAL2, link - 0.15, switch_y + 0.85, strips[-1 if units % 2 == 0 else -2] + 0.13, switch_y + 1.15)
-        box(METAL2, strips[0] - 0.13, switch_y + 0.05, strips[-1 if units % 2 == 1 else -2] + 0.13, switch_y + 0.35)
-        box(METAL2, gate_x - 0.12, y - 7.5, gate_x + 0.12, switch_y - 0.40)
+        box(METAL2, link - 0.15, tail_y - 0.15, strips[-1 if switches % 2 == 0 else -2] + 0.13, tail_y + 0.15)
+        box(METAL2, strips[0] - 0.13, switch_y + 0.05, strips[-1 if switches % 2 == 1 else -2] + 0.13, switch_y + 0.35)
+        box(METAL2, gate_x - 0.12, y + PIN_Y, gate_x + 0.12, switch_y - 0.40)
 
     # tail link and the drop from the group's slot
-    box(METAL2, link - 0.12, y - 5.4 + 0.85, link + 0.12, y + 0.75)
-    box(METAL2, link - 0.12, y + 7.25, link + 0.12, slot_y + 0.16)
+    box(METAL2, link - 0.12, y + SWITCH_N_Y + switch_height - 0.35, link + 0.12, y + 0.75)
+    box(METAL2, link - 0.12, top - 0.75, link + 0.12, slot_y + 0.16)
     via(VIA2, link, slot_y)
     return width, gate_p, gate_n
 
@@ -252,17 +274,19 @@ def main():
             via(VIA2, bus_x[net], track_y)
             bus_top[net] = max(bus_top[net] or track_y, track_y)
 
-    # steering cells in one row under the array
-    x = -11.0
+    # steering cells in one row, centred under the array
+    row_width = sum(cell_width(units) + CELL_GAP for units in UNITS) - CELL_GAP
+    cells_left = ((SIZE - 1) * PITCH_X + UNIT_WIDTH - row_width) / 2
+    x = cells_left
     drop_x = {}
     for net, units in zip(CELLS, UNITS):
         slot_y = SLOT_Y - TRACK_PITCH * slot[net]
         width, gate_p, gate_n = steering(x, CELL_Y, units, slot_y)
         drop_x[net] = x - 0.5
         for name, gate_x in ((f"gp_{net}", gate_p), (f"gn_{net}", gate_n)):
-            pin(METAL2, name, gate_x - 0.12, CELL_Y - 7.5, gate_x + 0.12, CELL_Y - 7.2)
+            pin(METAL2, name, gate_x - 0.12, CELL_Y + PIN_Y, gate_x + 0.12, CELL_Y + PIN_Y + 0.3)
         cell_right = x + width + 1.15
-        x += width + 2.2
+        x += width + CELL_GAP
 
     # group buses down to their slot in the channel, and across to the cell
     for net in CELLS:
@@ -273,8 +297,8 @@ def main():
         box(METAL3, left - 0.15, slot_y - 0.12, right + 0.15, slot_y + 0.12)
 
     # substrate taps above and below the cells
-    cells_left = -11.0 - 0.95
-    for low, high in ((8.60, 8.90), (-6.85, -6.55)):
+    cells_left -= 0.95
+    for low, high in ((CASCODE_TOP + 0.60, CASCODE_TOP + 0.90), (SWITCH_N_Y - 1.45, SWITCH_N_Y - 1.15)):
         y0, y1 = CELL_Y + low, CELL_Y + high
         box(ACTIV, cells_left, y0, cell_right + 0.3, y1)
         box(PSD, cells_left - 0.03, y0 - 0.03, cell_right + 0.33, y1 + 0.03)
@@ -283,7 +307,7 @@ def main():
         for x in (spine_left, spine_right):
             via(VIA1, x, (y0 + y1) / 2)
     for x in (spine_left, spine_right):
-        box(METAL2, x - 0.3, CELL_Y - 7.0, x + 0.3, bottom)
+        box(METAL2, x - 0.3, CELL_Y + SWITCH_N_Y - 1.6, x + 0.3, bottom)
 
     # vcas across every cell
     box(METAL3, spine_left - 0.3, CELL_Y - 0.81, cell_right, CELL_Y - 0.31)
@@ -292,7 +316,7 @@ def main():
 
     # Each output is a Metal3 and Metal4 pair over its switch row, pinned at the middle so
     # that no drain is more than half the row from the load pair.
-    for name, high in (("outp", -1.35), ("outn", -4.55)):
+    for name, high in (("outp", SWITCH_P_Y + 1.35), ("outn", SWITCH_N_Y + 1.35)):
         bar(name, cells_left, CELL_Y + high - OUT_WIDTH, cell_right, CELL_Y + high)
 
     library = gdstk.Library("sokmix")
