@@ -7,7 +7,7 @@ VENV      := .venv
 PYTHON    := $(VENV)/bin/python
 BUILD     := build
 CONFIGS   := $(wildcard signoff/*.toml)
-CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS   := $(sort $(filter-out %.limits.toml,$(CONFIGS)))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
@@ -76,11 +76,13 @@ typical: setup rtl layout
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each with its own log, printed in turn.
+# The configurations run in turn, the drawn core's first, because it is short and
+# the whole circuit's staircases set the length of the run once they share no core.
 signoff: setup rtl layout
 	mkdir -p $(BUILD)/logs
-	for config in $(CONFIGS); do signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & done; \
-	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	status=0; for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
 	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; exit $$status
 
 # ----------------------------------------------------------------------------

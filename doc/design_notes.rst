@@ -439,7 +439,7 @@ layout/core.py draws the core, which holds the 256 unit sources and the cascodes
 steering cells, with gdstk on the kit's own layer numbers. Its schematic is circuits/core.sp, which
 instantiates source_array and holds the cascodes and switches (section 1.26). signoff/core.toml checks it with the kit's KLayout DRC deck,
 Magic extraction and netgen LVS, and simulates the extracted netlist (capacitance only) in its one bench.
-The core measures 217.4 µm by 103.6 µm (22,523 µm²).
+The core measures 217.4 µm by 119.2 µm (25,914 µm²).
 
 2.1 Floorplan
 -------------
@@ -473,21 +473,27 @@ array at the origin.
      - 10 Metal3 slots at y -6.6 to -10.9, each shared by a left and a right group, and a Metal2 drop into
        each cell
    * - Steering cells
-     - one row from x -11.7 to 186.4 in the order t1 to t15, b8, b4, b2, b1, d1, with the cascode at y -20.6
-       to -12.6, the gp switch at -23.3 to -22.1 and the gn switch at -26.0 to -24.8
+     - one row from x 29.2 to 151.8, centred under the array, in the order t1 to t15, b8, b4, b2, b1, d1,
+       with the cascode at y -29.0 to -13.0, the gp switch at -35.3 to -30.5 and the gn switch at -41.6 to
+       -36.8 (the heights of the 16-unit cells)
    * - vcas
      - a Metal3 line across every cell, over the cascode gate bars
    * - outp, outn
-     - Metal3 and Metal4, each 2.6 µm wide, from x -11.95 to 186.43, outp at y -23.95 to -21.35 over the gp
-       switches and outn at y -27.75 to -25.15 over the gn switches
+     - Metal3 and Metal4, each 2.6 µm wide, from x 28.2 to 153.0, outp at y -36.55 to -33.95 over the gp
+       switches and outn at y -42.85 to -40.25 over the gn switches
    * - Pins
      - gp and gn of each cell on Metal2 at the lower edge under the cell, vbn and vcas at the left edge, and
        outp, outn and vss on Metal4 at the middle of their bars (x 87.2 and 90.6)
 
 A unit is one device with its 10 µm gate across the row and a gate contact at its left end. A dummy ties its
-gate and drain to its source strip, so LVS drops the 68 dummies as shorted devices. Each cascode and switch
-has one finger per unit, with vertical gates joined by a poly bar below the fingers, and Metal2 bars across
-the device join the source strips near one end and the drain strips near the other.
+gate and drain to its source strip, so LVS drops the 68 dummies as shorted devices. A cascode finger is
+16 µm wide and carries two units, and a switch finger is 4.8 µm wide and carries four (the b2, b1 and d1
+cells have one finger of their own width). The gates are vertical and joined by a poly bar below the
+fingers, and Metal2 bars across the device join the source strips near one end and the drain strips near
+the other. The first layout had one 8 µm cascode finger and one 1.2 µm switch finger per unit. Magic
+extracts every finger as a device of its own, so the extracted core had 1,092 devices against 316 in the
+schematic, and the whole-circuit transients ran about a third longer than with the present 585 (section
+2.4).
 
 Every group holds a unit at column c and one at column 15 - c of the same row, so a row's track spans most of
 the array whichever edge its bus is at. The group drains were not matched in length. An on cell holds its
@@ -500,7 +506,7 @@ where the group current charges it by about 0.2 V in under 0.4 ns.
 Each output carries up to the full-scale current of 5.1 mA (255 units of the 20 µA that bias_gen sets)
 during its half of the LO cycle. Its line is Metal3 under Metal4 of the same outline, strapped by three rows
 of Via3 every micron, and its pin is at the middle of the cell row, where the load pair is to be placed. The farthest switch drain (t1
-at the left end, d1 at the right) is then 97.8 µm from the pin, and each half of the line carries about half
+at the left end, d1 at the right) is then 61.2 µm from the pin, and each half of the line carries about half
 of the full-scale current (128 units on the left, 127 on the right). The unit current returns through vss,
 which is taken up the column lines of the mesh to a bar of the same two metals over the array. The steering
 cells tie vss only to substrate taps and device bulks, so they carry no DC current on it.
@@ -524,7 +530,7 @@ for the full current through one cross-section, which bounds the real case.
      - 2 × 2.6 µm
      - 5.1 mA
      - 0.98 mA/µm
-     - 1.66 Ω (1.94 Ω max)
+     - 1.04 Ω (1.21 Ω max)
    * - First cut, 1.2 µm Metal3 pinned at its left end
      - 1.2 µm
      - 5.1 mA
@@ -586,8 +592,8 @@ the same levels as this one in the same samples, so the change comes from the un
      - every gp gate strap stops short of its gate via, caught by LVS
      - must fail
 
-The wiring capacitance of the extracted core is 5,527 fF. The table gives it per class of net, each figure
-the sum of the net's capacitance to vss and to other nets.
+The wiring capacitance of the extracted core is 5,457 fF (the layout of fingers of two and four units). The
+table gives it per class of net, each figure the sum of the net's capacitance to vss and to other nets.
 
 .. list-table::
    :header-rows: 1
@@ -597,24 +603,24 @@ the sum of the net's capacitance to vss and to other nets.
      - Wiring capacitance
      - Note
    * - Switch gates gp and gn
-     - 1.1 to 4.5 fF each
+     - 1.0 to 2.9 fF each
      - the driver pins sit under each cell
    * - outp, outn
-     - 152.5 fF, 135.3 fF
-     - 29.9 fF between them, 20.2 fF from outp to vcas, 80 and 65 fF to the tails under them (97.4 and
-       95.1 fF in total with the first-cut lines)
+     - 79.9 fF, 79.0 fF
+     - 3.4 fF between them, 2.1 fF from outp to vcas, 57 and 49 fF to the tails; with one finger per unit
+       the lines ran over the tail bars and had 152.5 and 135.3 fF
    * - Tails
-     - 27.6 fF (16 units) down to 2.9 fF (1 unit)
+     - 24.5 fF (16 units) down to 3.6 fF (1 unit)
      -
    * - vbn
-     - 882 fF
-     - 703 fF of it to vss
+     - 885 fF
+     - 702 fF of it to vss
    * - vcas
-     - 156 fF
+     - 113 fF
      -
    * - Group drains t1 to t15
-     - 356 to 571 fF
-     - mostly between neighbouring tracks (t7 to t8 is 258 fF)
+     - 350 to 568 fF
+     - mostly between neighbouring tracks (t7 to t8 is 253 fF)
    * - Group drains b8, b4, b2, b1, d1
-     - 196, 101, 98, 38 and 53 fF
+     - 223, 130, 126, 67 and 73 fF
      -
