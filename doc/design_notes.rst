@@ -624,3 +624,48 @@ table gives it per class of net, each figure the sum of the net's capacitance to
    * - Group drains b8, b4, b2, b1, d1
      - 223, 130, 126, 67 and 73 fF
      -
+
+2.4 Simulation time of the extracted core
+-----------------------------------------
+
+Every finger that Magic extracts is a device that ngspice evaluates at each iteration, and a device with ng
+fingers in the schematic is evaluated once. With one finger per unit the extracted core had 1,092 devices
+(324 units with the dummies, 256 cascode fingers and 512 switch fingers), against 316 in the schematic, and
+each whole-circuit staircase took about 50 minutes in the first CI run on the extracted core. With fingers of
+two units in the cascodes and four in the switches the core has 585 devices. The two layouts were run side by
+side through the carrier bench at typical (extracted core), and the table gives what changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - One finger per unit
+     - Fingers of two and four units
+   * - CPU time of the run
+     - 9.3 min
+     - 7.1 min
+   * - Pout at full code
+     - -0.46 dBm
+     - -0.25 dBm
+   * - Carrier leakage
+     - -61.26 dBc
+     - -61.22 dBc
+   * - Supply power at full code
+     - 17.92 mW
+     - 17.79 mW
+   * - Least cascode margin over an LO cycle
+     - +52 mV
+     - +41 mV
+   * - Switch-gate 20 to 80% edges
+     - 63.7 ps rise, 57.6 ps fall
+     - 65.6 ps rise, 58.8 ps fall
+
+Pout rises because the output lines no longer run over the tail bars, which took the wiring capacitance of
+outp from 152.5 to 79.9 fF. The staircase at typical with the new core took 29.8 CPU minutes and read an
+amplitude error of 0.64 LSB and an AM-PM of 3.70° (0.93 LSB and 3.66° in the first CI run).
+
+The transient's settings were tried on the same staircase. A largest step of 8 ps instead of 4 ps saved 15%
+of the run but moved the AM-PM by 0.15° (3.85°), and 12 ps saved nothing. On the first 24 ns of the
+staircase an abstol of 1e-10 A with a vntol of 10 µV saved 4%, a trtol of 14 saved 2%, and both with a
+chgtol of 1e-15 C cost 39% more. The staircase keeps its 4 ps step and ngspice's default tolerances.
