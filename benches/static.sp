@@ -19,33 +19,51 @@ rlo_n     lo_src_n  lo_in_n  100
 * iterations than binary counting. The post script reads the code back from the
 * bits. The sweep runs in half steps, and each half step already carries the
 * next code. The offsets keep floor() off the sweep's rounding.
-.func block(s)   {floor((s + 0.75)/16)}
-.func inner(s)   {floor(s + 0.75) - 16*block(s)}
-.func walk(s)    {block(s) - 2*floor(block(s)/2) > 0.5 ? 15 - inner(s) : inner(s)}
-.func bitof(x,k) {floor(x/2**k) - 2*floor(x/2**(k + 1))}
-.func differ(a,b) {a + b - 2*a*b}
-.func held(s)    {s - floor(s + 0.25) > 0.25 ? 1 : 0}
+.func next(s)       {floor(s + 0.75)}
+.func last(s)       {floor(s + 0.25)}
+.func held(s)       {s - floor(s + 0.25) > 0.25 ? 1 : 0}
+.func block(n)      {floor(n/16)}
+.func walk(n)       {block(n) - 2*floor(block(n)/2) > 0.5 ? 15 - n + 16*block(n) : n - 16*block(n)}
+.func bitof(x,k)    {floor(x/2**k) - 2*floor(x/2**(k + 1))}
+.func differ(a,b)   {a + b - 2*a*b}
+.func therm(n,k)    {block(n) > k ? 1 : 0}
+.func binary3(n)    {bitof(walk(n), 3)}
+.func binary2(n)    {differ(bitof(walk(n), 3), bitof(walk(n), 2))}
+.func binary1(n)    {differ(bitof(walk(n), 2), bitof(walk(n), 1))}
+.func binary0(n)    {differ(bitof(walk(n), 1), bitof(walk(n), 0))}
+
+* At each half step a bit that changes stops a quarter of the way short of
+* its new level, and it reaches that level at the whole step, where every bit
+* is at 0 or vddd and the level is read. A bit stepped in full flips the
+* driver's bit inverter with one of its devices fully off at once, and the
+* kit's PSP has no voltage limiting: at slow_cold the Newton iterates went NaN
+* at most turn-offs of the 2, 4 and 8-unit cells, at fast_cold at some
+* turn-ons, and each fell back to gmin stepping from zero. A quarter short,
+* both devices still conduct and the chain still flips. The level was found
+* by trial: 0.4 of vddd on falling bits alone still failed in one sample.
+.param ease = 0.25
+.func drive(new,old,s) {new + ease*held(s)*(old - new)}
 
 vstep     step      0        0
-btherm0   therm0   0  v = {vddd} * (block(v(step)) > 0 ? 1 : 0)
-btherm1   therm1   0  v = {vddd} * (block(v(step)) > 1 ? 1 : 0)
-btherm2   therm2   0  v = {vddd} * (block(v(step)) > 2 ? 1 : 0)
-btherm3   therm3   0  v = {vddd} * (block(v(step)) > 3 ? 1 : 0)
-btherm4   therm4   0  v = {vddd} * (block(v(step)) > 4 ? 1 : 0)
-btherm5   therm5   0  v = {vddd} * (block(v(step)) > 5 ? 1 : 0)
-btherm6   therm6   0  v = {vddd} * (block(v(step)) > 6 ? 1 : 0)
-btherm7   therm7   0  v = {vddd} * (block(v(step)) > 7 ? 1 : 0)
-btherm8   therm8   0  v = {vddd} * (block(v(step)) > 8 ? 1 : 0)
-btherm9   therm9   0  v = {vddd} * (block(v(step)) > 9 ? 1 : 0)
-btherm10  therm10  0  v = {vddd} * (block(v(step)) > 10 ? 1 : 0)
-btherm11  therm11  0  v = {vddd} * (block(v(step)) > 11 ? 1 : 0)
-btherm12  therm12  0  v = {vddd} * (block(v(step)) > 12 ? 1 : 0)
-btherm13  therm13  0  v = {vddd} * (block(v(step)) > 13 ? 1 : 0)
-btherm14  therm14  0  v = {vddd} * (block(v(step)) > 14 ? 1 : 0)
-bbin3     bin3      0  v = {vddd} * bitof(walk(v(step)), 3)
-bbin2     bin2      0  v = {vddd} * differ(bitof(walk(v(step)), 3), bitof(walk(v(step)), 2))
-bbin1     bin1      0  v = {vddd} * differ(bitof(walk(v(step)), 2), bitof(walk(v(step)), 1))
-bbin0     bin0      0  v = {vddd} * differ(bitof(walk(v(step)), 1), bitof(walk(v(step)), 0))
+btherm0   therm0   0  v = {vddd} * drive(therm(next(v(step)), 0),  therm(last(v(step)), 0),  v(step))
+btherm1   therm1   0  v = {vddd} * drive(therm(next(v(step)), 1),  therm(last(v(step)), 1),  v(step))
+btherm2   therm2   0  v = {vddd} * drive(therm(next(v(step)), 2),  therm(last(v(step)), 2),  v(step))
+btherm3   therm3   0  v = {vddd} * drive(therm(next(v(step)), 3),  therm(last(v(step)), 3),  v(step))
+btherm4   therm4   0  v = {vddd} * drive(therm(next(v(step)), 4),  therm(last(v(step)), 4),  v(step))
+btherm5   therm5   0  v = {vddd} * drive(therm(next(v(step)), 5),  therm(last(v(step)), 5),  v(step))
+btherm6   therm6   0  v = {vddd} * drive(therm(next(v(step)), 6),  therm(last(v(step)), 6),  v(step))
+btherm7   therm7   0  v = {vddd} * drive(therm(next(v(step)), 7),  therm(last(v(step)), 7),  v(step))
+btherm8   therm8   0  v = {vddd} * drive(therm(next(v(step)), 8),  therm(last(v(step)), 8),  v(step))
+btherm9   therm9   0  v = {vddd} * drive(therm(next(v(step)), 9),  therm(last(v(step)), 9),  v(step))
+btherm10  therm10  0  v = {vddd} * drive(therm(next(v(step)), 10), therm(last(v(step)), 10), v(step))
+btherm11  therm11  0  v = {vddd} * drive(therm(next(v(step)), 11), therm(last(v(step)), 11), v(step))
+btherm12  therm12  0  v = {vddd} * drive(therm(next(v(step)), 12), therm(last(v(step)), 12), v(step))
+btherm13  therm13  0  v = {vddd} * drive(therm(next(v(step)), 13), therm(last(v(step)), 13), v(step))
+btherm14  therm14  0  v = {vddd} * drive(therm(next(v(step)), 14), therm(last(v(step)), 14), v(step))
+bbin3     bin3     0  v = {vddd} * drive(binary3(next(v(step))), binary3(last(v(step))), v(step))
+bbin2     bin2     0  v = {vddd} * drive(binary2(next(v(step))), binary2(last(v(step))), v(step))
+bbin1     bin1     0  v = {vddd} * drive(binary1(next(v(step))), binary1(last(v(step))), v(step))
+bbin0     bin0     0  v = {vddd} * drive(binary0(next(v(step))), binary0(last(v(step))), v(step))
 
 * ----------------------------------------------------------------------------
 * Output held at the half steps
