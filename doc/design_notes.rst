@@ -272,8 +272,8 @@ single-stage driver at 25 µA the sweep had no fallback at any corner, and a sam
 (one nominal run and three seeds each, on a shared machine). With the two-stage driver it helped much less,
 and at slow_hot it was slower. In the whole CI run on the extracted core the samples took 95 to 262 s of wall time on
 average per corner, on a machine that also ran the four staircases, and at slow_cold some codes still fell back
-to gmin stepping (one sample took 19 minutes). Why the extracted core brings the fallbacks back was not
-examined.
+to gmin stepping (one sample took 19 minutes). The cause lay in the bit steps, not in the extracted core
+(section 1.28).
 
 The two samples of the first whole CI run that reached an operating point only through ngspice's transient
 fallback were rerun on the circuit of that run. Typical sample 24 fell back at code 116 (the 8-unit cell
@@ -431,6 +431,140 @@ The first loop that finds the largest switch and cascode voltages wrote v(xdut.x
 read the variable as cell.tail, so the run failed with 'no such variable'. Braces end the name:
 v(xdut.xcore.tail_{$cell}). The running maxima also started at 0, which hid a cascode drain-gate voltage that
 stays negative; they now start at -10 V, below any real value.
+
+1.28 Bit steps in the static sweep
+---------------------------------
+
+On the extracted core the nominal static sweep at slow_cold fell back to gmin stepping at 19 half steps, and
+every one was the 2, 4 or 8-unit cell turning off. The 1-unit cell never fell back, and the thermometer cells
+only turn on in the walk. The schematic core fell back at 27 points in its nominal run at slow_cold, so the extracted core is
+not the cause. Two-point sweeps over one failing step (code 14 to 10) located it in the driver. The step
+converged directly with an ideal source in place of the 4-unit driver's gate outputs, or in place of its bit
+inverter's output. It still failed with the cell's charge_comp held on and with the driver's pad capacitor
+removed, and an itl2 of 400 did not help. With ngspice's debug output the Newton iterates of the failing
+point were NaN. A full bit step turns one device of the bit inverter fully off in a single solve, and the
+kit's PSP has no voltage limiting, so its nodes can be thrown far past the rails before the solver settles.
+
+The bench now stops every bit that changes a quarter of the way short of its new level at the half step, and
+sets it to 0 or vddd at the whole step, where the level is read. The outp tie of section 1.22 stays. The
+levels do not depend on the path, and the post script still decodes only the whole steps and refuses a bit
+between levels. The level was found by trial and is not a threshold. Falling bits alone at 0.4 of vddd cleared
+the nominal slow_cold run but failed at every turn-off of the 2-unit cell in one sample, and rising bits
+stepped in full still fell back at fast_cold.
+
+The table below compares the two benches on the same decks: the nominal sample and seeds 1 and 2 at each
+corner, extracted core, each deck run alone with ngspice -b, the old and new run of a sample started side by
+side on the shared machine. The CPU time is user and system time of ngspice. The fallbacks leave out the first
+operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 14 12
+
+   * - Run
+     - CPU before (s)
+     - Fallbacks before
+     - CPU after (s)
+     - Fallbacks after
+     - Largest level change (LSB)
+     - DNL, INL after (LSB)
+   * - typical nominal
+     - 63.3
+     - 0
+     - 51.6
+     - 0
+     - 1.2e-4
+     - 0.0105, 0.0629
+   * - typical seed 1
+     - 74.4
+     - 0
+     - 55.6
+     - 0
+     - 1.1e-4
+     - 0.1285, 0.1762
+   * - typical seed 2
+     - 86.7
+     - 2
+     - 68.1
+     - 0
+     - 1.1e-4
+     - 0.1018, 0.2245
+   * - slow_cold nominal
+     - 131.1
+     - 19
+     - 63.7
+     - 2
+     - 6.8e-5
+     - 0.0123, 0.0597
+   * - slow_cold seed 1
+     - 116.3
+     - 8
+     - 107.0
+     - 8
+     - 6.9e-5
+     - 0.1481, 0.2077
+   * - slow_cold seed 2
+     - 134.7
+     - 15
+     - 69.8
+     - 0
+     - 6.9e-5
+     - 0.1248, 0.2688
+   * - slow_hot nominal
+     - 58.7
+     - 0
+     - 66.8
+     - 0
+     - 1.5e-4
+     - 0.0160, 0.1020
+   * - slow_hot seed 1
+     - 57.1
+     - 0
+     - 57.1
+     - 0
+     - 1.5e-4
+     - 0.0945, 0.1833
+   * - slow_hot seed 2
+     - 59.5
+     - 0
+     - 60.8
+     - 0
+     - 1.5e-4
+     - 0.1001, 0.2175
+   * - fast_cold nominal
+     - 69.1
+     - 0
+     - 88.1
+     - 0
+     - 1.3e-4
+     - 0.0103, 0.0475
+   * - fast_cold seed 1
+     - 63.5
+     - 1
+     - 63.6
+     - 0
+     - 1.3e-4
+     - 0.1574, 0.1912
+   * - fast_cold seed 2
+     - 98.8
+     - 2
+     - 86.1
+     - 0
+     - 1.3e-4
+     - 0.1176, 0.2547
+
+Fallbacks fell from 47 to 10 over the twelve runs, and the mean CPU time of a run from 84.4 to 69.9 s (74.8 to
+58.4 s at typical, 127.4 to 80.1 s at slow_cold, 58.4 to 61.6 s at slow_hot, 77.1 to 79.3 s at fast_cold).
+DNL and INL moved by at most 4e-5 LSB. The aim of 60 s a sample is not met. The CPU times are noisy on the
+shared machine: the same slow_cold seed 1 deck took 107.0 s here and 70.6 s when run again, and the fast_cold
+nominal deck 88.1 s here and 68.3 s in an earlier run.
+
+Two costs remain. The eight fallbacks of slow_cold seed 1 are every turn-off of the 8-unit cell, where the
+fallbacks before were turn-offs of the 2-unit cell, so a fixed intermediate level moves the failure from cell
+to cell with the mismatch draw rather than removing it. The half steps now take about three quarters of a run with no
+fallback (0.15 to 0.35 s each against 0.04 s for a whole step at fast_cold). Two trials used an earlier
+form that eased falling bits alone. KLU gave no gain there (fast_cold nominal 102.8 s against 88.1 s, two
+fallbacks each), and removing the outp tie gave 31 fallbacks and 244 s at fast_cold, so the tie stays.
 
 2 Drawn core
 ============

@@ -147,8 +147,10 @@ below gives each finding with its failing case, severity, the fix taken, and the
        run took 82 minutes.
      - medium
      - The DC sweep runs in half steps with outp tied to vdda at each half step, which removed every
-       fallback with the single-stage driver on the schematic (design notes 1.22). On the extracted core
-       some remain at slow_cold, and the whole CI run took 84 minutes against the aim of 45 (listed as
+       fallback with the single-stage driver on the schematic (design notes 1.22). Each bit that changes
+       now stops a quarter short of its new level at the half step, which cut the fallbacks of twelve
+       sample runs from 47 to 10 and their mean CPU time from 84 to 70 s, short of 60 s (design notes
+       1.28). The whole CI run took 84 minutes against the aim of 45 before that change (listed as
        pending).
      - a timed CI run
    * - R18

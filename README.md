@@ -162,6 +162,8 @@ signoff/pending says so.
 
 Most of the time goes to three things. Each staircase runs about 50 minutes on one core, and the four start
 first. The 120 static samples took 95 to 260 s of wall time each on average per corner, on a machine that
-was also running the staircases; at slow_cold on the extracted core the half-step sweep of design note 1.22
-still falls back to gmin stepping at some codes, and one sample took 19 minutes. The carrier bench runs after
+was also running the staircases, and at slow_cold many sweep points fell back to gmin stepping (one sample
+took 19 minutes). The static bench now eases each bit step over its half step (design notes 1.28). On the
+nominal sample and two seeds per corner, run by hand after that CI run, this cut the fallbacks from 47 to 10
+and the mean CPU time of a sample from 84 to 70 s. The whole CI run has not been timed again. The carrier bench runs after
 the static samples, and the planted circuit fault reruns it at four corners (10 minutes).
