@@ -76,13 +76,18 @@ typical: setup rtl layout
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run in turn, the drawn core's first, because it is short and
-# the whole circuit's staircases set the length of the run once they share no core.
+# The configurations run side by side, each with its own log, printed in turn. The
+# whole circuit's staircases and fault reruns set the length of the run, so it
+# takes every core and each other configuration runs on a single core beside it.
+WHOLE := signoff/sokmix.toml
+
 signoff: setup rtl layout
 	mkdir -p $(BUILD)/logs
-	status=0; for config in $(CONFIGS); do \
-	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	for config in $(CONFIGS); do \
+	  cores=$$([ $$config = $(WHOLE) ] || echo "-j 1"); \
+	  signoff run $$cores $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
 	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; exit $$status
 
 # ----------------------------------------------------------------------------

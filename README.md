@@ -102,7 +102,7 @@ outside the drawn core.
 | bias_gen | wide-swing cascode bias from the 100 µA reference; vbn from a 20-unit diode branch (0.4 mA) and vcas from a replica diode (0.1 mA), each with 10 pF of MIM |
 | lo_buffer | two chains of three inverters with cross-coupled alignment on the first two stages, from lo_in_p and lo_in_n to the 20 drivers |
 | cell_driver | one gated stage per phase, gp = NOR(lo_n, bit_n) and gn = NOR(lo_p, bit_n), whose input is the LO itself, so the LO load does not depend on the code; a small NMOS capacitor on the opposite phase cancels the LO's overlap kick on the gates of off cells |
-| core | the drawn core: 256 unit sources (10 µm by 1.2 µm, each group of 16 common-centroid with 4 units in each quadrant, one ring of dummies) and the cascode and switch pair of each of the 20 cells; laid out by layout/core.py and simulated as extracted |
+| core | the drawn core: 256 unit sources (10 µm by 1.2 µm, each group of 16 common-centroid with 4 units in each quadrant, one ring of dummies) and the cascode and switch pair of each of the 20 cells, in fingers of two units (cascode) and four units (switch); laid out by layout/core.py and simulated as extracted |
 | charge_comp | compensation channels driven by the inverted bit, which absorb the charge that a cell returns to vbn and vcas when it turns on |
 | load_pair | two rppd resistors of 50 Ω from vdda |
 | decoder | registered binary-to-thermometer decoder in SystemVerilog; the binary bits are registered on the same edge |
