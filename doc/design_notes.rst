@@ -561,7 +561,8 @@ nominal deck 88.1 s here and 68.3 s in an earlier run.
 
 Two costs remain. The eight fallbacks of slow_cold seed 1 are every turn-off of the 8-unit cell, where the
 fallbacks before were turn-offs of the 2-unit cell, so a fixed intermediate level moves the failure from cell
-to cell with the mismatch draw rather than removing it. The half steps now take about three quarters of a run with no
+to cell with the mismatch draw rather than removing it. At 0.3 of vddd that step converged, but the twelve
+runs fell back 16 times (13 in the nominal slow_cold run), with a mean of 66.1 s, so a quarter was kept. The half steps now take about three quarters of a run with no
 fallback (0.15 to 0.35 s each against 0.04 s for a whole step at fast_cold). Two trials used an earlier
 form that eased falling bits alone. KLU gave no gain there (fast_cold nominal 102.8 s against 88.1 s, two
 fallbacks each), and removing the outp tie gave 31 fallbacks and 244 s at fast_cold, so the tie stays.
