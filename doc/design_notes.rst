@@ -437,24 +437,24 @@ stays negative; they now start at -10 V, below any real value.
 
 On the extracted core the nominal static sweep at slow_cold fell back to gmin stepping at 19 half steps, and
 every one was the 2, 4 or 8-unit cell turning off. The 1-unit cell never fell back, and the thermometer cells
-only turn on in the walk. The schematic core fell back at 27 points in its nominal run at slow_cold, so the extracted core is
-not the cause. Two-point sweeps over one failing step (code 14 to 10) located it in the driver. The step
+only turn on in the walk. The schematic core fell back at 27 points in its nominal
+run at slow_cold, so the extracted core is not the cause. Two-point sweeps over one failing step (code 14 to 10) located it in the driver. The step
 converged directly with an ideal source in place of the 4-unit driver's gate outputs, or in place of its bit
 inverter's output. It still failed with the cell's charge_comp held on and with the driver's pad capacitor
 removed, and an itl2 of 400 did not help. With ngspice's debug output the Newton iterates of the failing
-point were NaN. A full bit step turns one device of the bit inverter fully off in a single solve, and the
-kit's PSP has no voltage limiting, so its nodes can be thrown far past the rails before the solver settles.
+point were NaN. The most likely reason is that a full bit step turns one device of the bit inverter fully off
+in a single solve, and the kit's PSP has no voltage limiting, so bit_n and then gp are thrown far past the
+rails. The iterates themselves were not inspected.
 
 The bench now stops every bit that changes a quarter of the way short of its new level at the half step, and
 sets it to 0 or vddd at the whole step, where the level is read. The outp tie of section 1.22 stays. The
-levels do not depend on the path, and the post script still decodes only the whole steps and refuses a bit
-between levels. The level was found by trial and is not a threshold. Falling bits alone at 0.4 of vddd cleared
+post script still decodes only the whole steps and refuses a bit between levels. The level was found by trial and is not a threshold. Falling bits alone at 0.4 of vddd cleared
 the nominal slow_cold run but failed at every turn-off of the 2-unit cell in one sample, and rising bits
 stepped in full still fell back at fast_cold.
 
 The table below compares the two benches on the same decks: the nominal sample and seeds 1 and 2 at each
-corner, extracted core, each deck run alone with ngspice -b, the old and new run of a sample started side by
-side on the shared machine. The CPU time is user and system time of ngspice. The fallbacks leave out the first
+corner, extracted core, each deck run with ngspice -b outside signoff, the old and new run of a sample
+started side by side on the shared machine. The CPU time is user and system time of ngspice. The fallbacks leave out the first
 operating point.
 
 .. list-table::
