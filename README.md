@@ -56,6 +56,16 @@ The design checks of the review findings come from the same runs.
 | Code 128 entered from 255 and from 0 (R10) | +0.09 and +0.54 LSB | +3.15 and +2.06 LSB (slow_cold) | counted in the amplitude error | staircase |
 | Full code entered from 0 (R13) | -0.93 LSB | -4.59 LSB (fast_cold), -2.43 LSB (slow_cold) | counted in the amplitude error | staircase |
 
+The static rows were also run once with 300 mismatch samples at slow_cold, the corner with the widest
+mismatch (`make static300`, extracted core). No sample failed either row.
+
+| Figure | Worst of 300 samples | Standard deviation over the samples | Limit |
+|---|---|---|---|
+| Static DNL | 0.432 LSB (sample 251) | 0.054 LSB | at most 0.5 LSB |
+| Static INL | 0.591 LSB (sample 133) | 0.083 LSB | at most 1.0 LSB |
+
+That run took 49 minutes on 8 cores, 77 CPU seconds a sample on average.
+
 The drawn core has its own configuration, signoff/core.toml, whose one row is judged on the extracted layout.
 The same CI run ended SIGNOFF PASS on it: no DRC error, an LVS match of 316 devices and 45 ports, and the
 planted layout fault caught.
