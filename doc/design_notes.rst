@@ -356,6 +356,12 @@ widened, at slow_hot unless named. They fail, and the design notes them as open 
      - 16.7 / 89.2%
      - 117 / 108 ps
 
+The same probes were run again on the present core, with fingers of two and four units (carrier bench,
+extracted core). At slow_hot the 50% run of the CI run in the README gave -0.84 dBm, 45% duty -2.28 dBm
+(-1.43 dB, gates 0.7 / 75.6%) and 55% duty -2.29 dBm (-1.44 dB, gates 35.5 / 99.9%). At slow_cold with vddd
+at 1.02 V Pout was -0.42 dBm, with the gates at 18.1 / 89.2% and edges of 124 / 115 ps. Every case still
+fails.
+
 The cause is the same in every case. Edges of 90 to 110 ps at the ss corners do not fit into a half period
 that the duty has shortened, so a duty error of 5% becomes about 17% at the switch gates. Pout falls by
 three times the 0.5 dB allowed. A driver with 60 ps edges at slow_hot passed the 45% case in a block deck
@@ -566,6 +572,11 @@ runs fell back 16 times (13 in the nominal slow_cold run), with a mean of 66.1 s
 fallback (0.15 to 0.35 s each against 0.04 s for a whole step at fast_cold). Two trials used an earlier
 form that eased falling bits alone. KLU gave no gain there (fast_cold nominal 102.8 s against 88.1 s, two
 fallbacks each), and removing the outp tie gave 31 fallbacks and 244 s at fast_cold, so the tie stays.
+
+With this bench the 120 samples of the whole CI run in the README took 69 s of wall time on average, eight
+at a time on 8 cores, and the 300 samples of `make static300` at slow_cold took 77 CPU seconds each on
+average (383 CPU minutes in all). The aim of 60 s a sample is still missed at slow_cold and fast_cold, but
+the whole CI run meets its time.
 
 2 Drawn core
 ============
@@ -803,4 +814,5 @@ amplitude error of 0.64 LSB and an AM-PM of 3.70° (0.93 LSB and 3.66° in the f
 The transient's settings were tried on the same staircase. A largest step of 8 ps instead of 4 ps saved 15%
 of the run but moved the AM-PM by 0.15° (3.85°), and 12 ps saved nothing. On the first 24 ns of the
 staircase an abstol of 1e-10 A with a vntol of 10 µV saved 4%, a trtol of 14 saved 2%, and both with a
-chgtol of 1e-15 C cost 39% more. The staircase keeps its 4 ps step and ngspice's default tolerances.
+chgtol of 1e-15 C cost 39% more. The staircase keeps its 4 ps step and ngspice's default abstol, vntol,
+trtol and chgtol. In the whole CI run of the README, on this core, each staircase took 26 to 27 minutes.

@@ -32,7 +32,7 @@ below gives each finding with its failing case, severity, the fix taken, and the
        cascode cuts off twice per LO cycle.
      - medium-high
      - Drivers with a fast rise and a slow fall, crossing at 85% of vddd or higher. The single-stage driver
-       crosses at 49 to 52%, and the margin is negative at the ss corners (listed as pending).
+       crosses at 47 to 51%, and the margin is negative at the ss corners (listed as pending).
      - carrier bench, tail_margin_mv and gate_cross_pct
    * - R3
      - The code-0 phasor adds to every code. At -50 dBc it is 5.8° at code 8 in quadrature.
@@ -48,8 +48,8 @@ below gives each finding with its failing case, severity, the fix taken, and the
    * - R5
      - 40 ps switch-gate edges need about 9 mW of drivers, and the total passes 18 mW.
      - high
-     - 60 ps edges at slow_hot, within the loss line. The single-stage driver gives about 100 and 93 ps
-       there (listed as pending) and 17.9 mW in all (R12).
+     - 60 ps edges at slow_hot, within the loss line. The single-stage driver gives 105 and 96 ps there
+       (listed as pending) and 17.8 mW in all (R12).
      - carrier bench, power_mw at typical; gate_rise_ps and gate_fall_ps at slow_hot
    * - R6
      - A unit sized at 25 °C has σ(ΔI/I) of 2.5% at -40 °C, which gives a 12 to 23% chance of one failing
@@ -99,8 +99,8 @@ below gives each finding with its failing case, severity, the fix taken, and the
        buffer.
      - high
      - A 20 µA unit (5.1 mA full scale) with 1.2 µm switches, one gated stage per phase on the LO itself
-       with no dummy chain, and bias branches of 0.4 and 0.1 mA. 17.9 mW, which meets the row; the aim of
-       16.5 mW is not met (listed as pending).
+       with no dummy chain, and bias branches of 0.4 and 0.1 mA. 17.79 mW on the extracted core, which
+       meets the row; the aim of 16.5 mW is not met (listed as pending).
      - carrier bench, power_mw at typical; the table of power by block in the README
    * - R13
      - Bias memory: code 128 entered from 0 read +1.89 LSB at slow_hot, because the overlap share of the
@@ -110,16 +110,16 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - The staircase adds full code entered from 0 and code 8 entered from full code, so the largest steps
        count in amam_error_lsb at every corner. A diagnostic deck found the overlap share to be 46% of the
        compensating charge. Three changes of the compensation and the vbn branch did not track over the
-       corners and were dropped (design notes 1.21). Full code entered from 0 reads -4.59 LSB at fast_cold
-       and code 128 entered from 255 +3.15 LSB at slow_cold (extracted core); the function row is listed
-       as pending.
+       corners and were dropped (design notes 1.21). Full code entered from 0 reads -3.70 LSB at fast_cold
+       and code 128 entered from 0 +2.34 LSB at slow_hot (extracted core); the function row is listed as
+       pending.
      - staircase bench, amam_error_lsb and its step table
    * - R14
      - Compression at the ss corners: the rising staircase bowed by up to 1.3 LSB at mid codes, with outp
        dipping to 0.61 V at slow_cold and full code.
      - medium
      - The 20 µA unit shrinks the swing by a fifth. With the single-stage driver the bow at slow_hot is
-       2.35 LSB at mid codes on the extracted core, the larger part of the 2.66 LSB there. The slow edges and
+       1.95 LSB at mid codes on the extracted core, the larger part of the 2.34 LSB there. The slow edges and
        the crossing near 50% at ss let the tail dip at every crossing; the mechanism was not isolated with
        ideal sources (listed as pending).
      - staircase bench at slow_hot and slow_cold, step table
@@ -127,8 +127,8 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - The drivers sat close to a cliff: at slow_cold with vddd at 1.02 V the gates stayed above 37%, and a
        45% LO duty with 50 ps edges at slow_hot cost 4.9 dB of Pout.
      - medium
-     - The bench's LO duty is a parameter (lo_duty). With the single-stage driver the gates fall to 16.7%
-       at 1.02 V, and Pout moves by 1.53 and 1.55 dB at 45% and 55% duty against the 0.5 dB allowed
+     - The bench's LO duty is a parameter (lo_duty). With the single-stage driver the gates fall to 18.1%
+       at 1.02 V, and Pout moves by 1.43 and 1.44 dB at 45% and 55% duty against the 0.5 dB allowed
        (listed as pending).
      - carrier bench with --at lo_duty=0.45,0.55 at slow_hot and --at vddd=1.02 at slow_cold (design notes
        1.24)
@@ -146,12 +146,11 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - A static sample took 1.5 to 5 CPU minutes, most of it in gmin-stepping fallbacks, and the whole CI
        run took 82 minutes.
      - medium
-     - The DC sweep runs in half steps with outp tied to vdda at each half step, which removed every
-       fallback with the single-stage driver on the schematic (design notes 1.22). Each bit that changes
-       now stops a quarter short of its new level at the half step, which cut the fallbacks of twelve
-       sample runs from 47 to 10 and their mean CPU time from 84 to 70 s, short of 60 s (design notes
-       1.28). The whole CI run took 84 minutes against the aim of 45 before that change (listed as
-       pending).
+     - The DC sweep runs in half steps with outp tied to vdda at each half step (design notes 1.22), and each
+       bit that changes stops a quarter short of its new level at the half step (design notes 1.28). The
+       core's cascodes and switches are drawn in fingers of two and four units, which halved the extracted
+       devices (design notes 2.4). A static sample took 69 s of wall time on average in CI, and the whole
+       CI run took 42 minutes, inside the aim of 45.
      - a timed CI run
    * - R18
      - Only the four locked corners were run; a block might stop working at a crossing of the ranges.

@@ -25,36 +25,35 @@ every other block from its schematic. The static figures are the worst of 30 mis
 
 | Figure | Typical | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Full-code output power | -0.46 dBm | -1.17 dBm (slow_hot) | at least -4 dBm | carrier |
-| Carrier leakage at code 0 | -61.3 dBc | -61.3 dBc (typical) | at most -40 dBc | carrier |
-| Supply power at full code | 17.92 mW | | at most 18 mW | carrier |
-| AM-PM over the staircase | 3.66° | 3.66° (typical) | at most 8° (stretch 3°, missed at typical and fast_cold) | staircase |
-| Amplitude error over the staircase | 0.93 LSB | 4.59 LSB (fast_cold) | at most 2 LSB (not met at slow_cold, slow_hot and fast_cold) | staircase |
-| Static DNL, 30 samples per corner | 0.23 LSB | 0.29 LSB (fast_cold) | at most 0.5 LSB | static |
-| Static INL, 30 samples per corner | 0.29 LSB | 0.34 LSB (slow_cold) | at most 1.0 LSB | static |
+| Full-code output power | -0.25 dBm | -0.84 dBm (slow_hot) | at least -4 dBm | carrier |
+| Carrier leakage at code 0 | -61.2 dBc | -61.2 dBc (typical) | at most -40 dBc | carrier |
+| Supply power at full code | 17.79 mW | | at most 18 mW | carrier |
+| AM-PM over the staircase | 3.70° | 3.70° (typical) | at most 8° (stretch 3°, missed at typical, slow_cold and fast_cold) | staircase |
+| Amplitude error over the staircase | 0.64 LSB | 3.70 LSB (fast_cold) | at most 2 LSB (not met at slow_hot and fast_cold) | staircase |
+| Static DNL, 30 samples per corner | 0.29 LSB | 0.36 LSB (fast_cold) | at most 0.5 LSB | static |
+| Static INL, 30 samples per corner | 0.30 LSB | 0.35 LSB (slow_cold) | at most 1.0 LSB | static |
 
-The amplitude error is 0.93, 3.15, 2.66 and 4.59 LSB at typical, slow_cold, slow_hot and fast_cold. At
-fast_cold and slow_cold it comes from the memory of large code steps: full code entered from 0 reads -4.59 LSB
-at fast_cold, and code 128 entered from 255 reads +3.15 LSB at slow_cold. The charge compensation carries
-overlap charge that scales with vddd, so it over-compensates at 1.32 V and does not balance at 1.08 V (design
-notes 1.21). At slow_hot the rising staircase bows by up to 2.35 LSB at mid codes. The row is listed in
-signoff/pending.
+The amplitude error is 0.64, 1.91, 2.34 and 3.70 LSB at typical, slow_cold, slow_hot and fast_cold. At
+fast_cold it comes from the memory of large code steps: full code entered from 0 reads -3.70 LSB. The charge
+compensation carries overlap charge that scales with vddd, so it over-compensates at 1.32 V and falls short
+at 1.08 V (design notes 1.21). At slow_hot the rising staircase bows by up to 1.95 LSB at mid codes, and code
+128 entered from 0 reads +2.34 LSB on top of it. The row is listed in signoff/pending.
 
 The design checks of the review findings come from the same runs.
 
 | Check | Typical | Other corners | Plan | Bench |
 |---|---|---|---|---|
-| vbn drift over the Pout window (R1) | 0.016 mV | at most 0.092 mV | at most 1 mV | carrier |
-| Least cascode margin over an LO cycle (R2) | +52 mV | -90 mV (slow_cold), -120 mV (slow_hot), +258 mV (fast_cold) | positive (not met) | carrier |
-| Lowest crossing of gp and gn (R2) | 50.5% | 47.8 to 51.2% | at least 85% (not met) | carrier |
-| Leakage phase at code 8 (R3) | 1.58° | at most 1.49° | | carrier |
-| Phase at code 8 (R3) | 3.66° | 1.85 to 3.08° | | staircase |
+| vbn drift over the Pout window (R1) | 0.005 mV | at most 0.132 mV | at most 1 mV | carrier |
+| Least cascode margin over an LO cycle (R2) | +41 mV | -94 mV (slow_cold), -127 mV (slow_hot), +247 mV (fast_cold) | positive (not met) | carrier |
+| Lowest crossing of gp and gn (R2) | 50.0% | 47.5 to 50.6% | at least 85% (not met) | carrier |
+| Leakage phase at code 8 (R3) | 1.59° | at most 1.48° | | carrier |
+| Phase at code 8 (R3) | 3.60° | 2.19 to 3.14° | | staircase |
 | vddd minimum during the staircase (R4) | 1.192 V | 1.075 V (slow_cold and slow_hot) | | staircase |
-| Spread of lo_p arrival over the steps (R4) | 0.20 ps | at most 0.42 ps | | staircase |
-| Switch-gate 20 to 80% edge (R5) | 63.7 ps rise, 57.6 ps fall | 102.1 ps rise, 93.9 ps fall (slow_hot) | at most 60 ps at slow_hot (not met) | carrier |
+| Spread of lo_p arrival over the steps (R4) | 0.17 ps | at most 0.51 ps | | staircase |
+| Switch-gate 20 to 80% edge (R5) | 65.6 ps rise, 58.8 ps fall | 105.1 ps rise, 96.1 ps fall (slow_hot) | at most 60 ps at slow_hot (not met) | carrier |
 | Largest drain-gate and drain-source voltage of a switch (R16) | 1.30 and 1.29 V | 1.48 and 1.46 V (fast_cold) | at most 1.65 V, the kit's rating | carrier |
-| Code 128 entered from 255 and from 0 (R10) | +0.09 and +0.54 LSB | +3.15 and +2.06 LSB (slow_cold) | counted in the amplitude error | staircase |
-| Full code entered from 0 (R13) | -0.93 LSB | -4.59 LSB (fast_cold), -2.43 LSB (slow_cold) | counted in the amplitude error | staircase |
+| Code 128 entered from 255 and from 0 (R10) | -0.64 and +0.45 LSB | +0.68 and +2.34 LSB (slow_hot), +1.91 and +1.85 LSB (slow_cold) | counted in the amplitude error | staircase |
+| Full code entered from 0 (R13) | +0.08 LSB | -3.70 LSB (fast_cold), +1.96 LSB (slow_hot) | counted in the amplitude error | staircase |
 
 The static rows were also run once with 300 mismatch samples at slow_cold, the corner with the widest
 mismatch (`make static300`, extracted core). No sample failed either row.
@@ -67,12 +66,12 @@ mismatch (`make static300`, extracted core). No sample failed either row.
 That run took 49 minutes on 8 cores, 77 CPU seconds a sample on average.
 
 The drawn core has its own configuration, signoff/core.toml, whose one row is judged on the extracted layout.
-The same CI run ended SIGNOFF PASS on it: no DRC error, an LVS match of 316 devices and 45 ports, and the
-planted layout fault caught.
+The same CI run ended SIGNOFF PASS on it: no DRC error, an LVS match (125 devices and 85 nets once netgen has
+merged parallel devices), and the planted layout fault caught.
 
 | Figure | Worst corner | Limit | Run |
 |---|---|---|---|
-| Group-current error, 30 samples per corner | 0.212 LSB (fast_cold) | at most 0.5 LSB | `signoff run signoff/core.toml`, extracted |
+| Group-current error, 30 samples per corner | 0.214 LSB (fast_cold) | at most 0.5 LSB | `signoff run signoff/core.toml`, extracted |
 
 ## 2 Getting started
 
@@ -126,23 +125,23 @@ that charge is overlap charge, which scales with vddd, so the balance does not h
 notes 1.21).
 
 The table below gives the supply power of each block at typical and full code. It comes from a diagnostic
-copy of the carrier run at typical with the extracted core, in which bias_gen and lo_buffer were fed through
+copy of the carrier deck of the CI run in section 5 at typical (extracted core), run to 24 ns, in which bias_gen and lo_buffer were fed through
 their own 0 V probes; the drivers' share is the rest of vddd, and the bench's reference current is counted on
 vdda as the carrier bench counts it.
 
 | Block | Supply | Current | Power |
 |---|---|---|---|
-| Array and load pair | vdda | 5.23 mA | 6.28 mW |
+| Array and load pair | vdda | 5.29 mA | 6.35 mW |
 | bias_gen | vdda | 0.56 mA | 0.67 mW |
 | Reference current (bench, returned to vdda) | vdda | 0.10 mA | 0.12 mW |
 | lo_buffer | vddd | 3.44 mA | 4.13 mW |
-| Drivers, charge_comp and the bench's bit buffers | vddd | 5.60 mA | 6.72 mW |
-| Total | | | 17.92 mW |
+| Drivers, charge_comp and the bench's bit buffers | vddd | 5.43 mA | 6.52 mW |
+| Total | | | 17.79 mW |
 
-The LO buffer and the drivers take 10.85 mW, of which the switch gates and their wiring alone are about
+The LO buffer and the drivers take 10.65 mW, of which the switch gates and their wiring alone are about
 3.2 mW (a block deck at typical). The rise of the gated stage passes two PMOS in series, so the LO drives about
 twice the gate that an inverter would need, and the LO buffer is the largest single consumer (design notes
-1.23). The total meets the specification's 18 mW with 0.08 mW to spare, short of the aim of 16.5 mW.
+1.23). The total meets the specification's 18 mW with 0.21 mW to spare, short of the aim of 16.5 mW.
 
 ## 4 Repository
 
@@ -164,16 +163,14 @@ twice the gate that an inverter would need, and the LO buffer is the largest sin
 on each configuration in signoff/, and prints signoff/pending. signoff/pending lists every row that is not met
 yet, with its best figure, and every part of the specification that is not built yet.
 
-The configurations run side by side. A whole run of `.ci/run` in a fresh clone with an empty HOME and the
-shared folder beside it took 84 minutes on 8 cores (5,090 s, with one diagnostic simulation running beside it
-for its first 55 minutes). signoff/core.toml ended SIGNOFF PASS and signoff/sokmix.toml SIGNOFF OPEN, with
-every failing row on the pending list, and the run exited 0. The aim of 45 minutes is not met, and
-signoff/pending says so.
+The configurations run side by side: the whole circuit on every core, and the drawn core's configuration on
+one core beside it. A whole run of `.ci/run` in a fresh clone with an empty HOME and the shared folder
+beside it took 42 minutes on 8 cores (285 CPU minutes). signoff/core.toml ended SIGNOFF PASS after
+19 minutes, and signoff/sokmix.toml ended SIGNOFF OPEN after 41 minutes, with every failing row on the
+pending list.
 
-Most of the time goes to three things. Each staircase runs about 50 minutes on one core, and the four start
-first. The 120 static samples took 95 to 260 s of wall time each on average per corner, on a machine that
-was also running the staircases, and at slow_cold many sweep points fell back to gmin stepping (one sample
-took 19 minutes). The static bench now eases each bit step over its half step (design notes 1.28). On the
-nominal sample and two seeds per corner, run by hand after that CI run, this cut the fallbacks from 47 to 10
-and the mean CPU time of a sample from 84 to 70 s. The whole CI run has not been timed again. The carrier bench runs after
-the static samples, and the planted circuit fault reruns it at four corners (10 minutes).
+The four staircases start first and run 26 to 27 minutes each. The 120 static samples fill the other cores
+and took 69 s of wall time each on average (62, 73, 53 and 88 s at typical, slow_cold, slow_hot and
+fast_cold). The carrier runs started only once the last static sample had started, the order of the rows in
+the locked limits, and the planted circuit fault then reran the carrier bench at the four corners (5 minutes). The first CI run on the extracted core took 84 minutes, before the core's fingers were merged
+(design notes 2.4) and before the static bench eased its bit steps (design notes 1.28).
