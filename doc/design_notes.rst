@@ -578,6 +578,17 @@ at a time on 8 cores, and the 300 samples of `make static300` at slow_cold took 
 average (383 CPU minutes in all). The aim of 60 s a sample is still missed at slow_cold and fast_cold, but
 the whole CI run meets its time.
 
+1.29 Cascode headroom at slow_hot
+---------------------------------
+
+The carrier run at slow_hot of the CI run in the README was read over four LO cycles at full code. The
+switch gates of t1 swing from 0.04 to 1.03 V (4 to 95% of vddd) and cross at 50 and 54%. outp swings from
+0.67 to 1.13 V and vbn sits at 0.341 V. The margin of the t1 cascode never rises above +7 mV and falls to
+-106 mV about 30 ps after every crossing, so at this corner the cascode sits at the edge of saturation for
+the whole cycle and leaves it at each crossing. This is the headroom that the rising staircase loses at high
+codes, where outp swings lowest, and it is the likely cause of the 1.95 LSB bow there (R14). It was read,
+not isolated by a run with ideal sources, and it stays open with tail_margin in signoff/pending.
+
 2 Drawn core
 ============
 
