@@ -150,7 +150,8 @@ below gives each finding with its failing case, severity, the fix taken, and the
        bit that changes stops a quarter short of its new level at the half step (design notes 1.28). The
        core's cascodes and switches are drawn in fingers of two and four units, which halved the extracted
        devices (design notes 2.4). A static sample took 69 s of wall time on average in CI, and the whole
-       CI run took 42 minutes, inside the aim of 45.
+       CI run took 42 minutes, inside the aim of 45, and 52 minutes in a second run on a slower machine
+       state (listed as pending).
      - a timed CI run
    * - R18
      - Only the four locked corners were run; a block might stop working at a crossing of the ranges.
