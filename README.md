@@ -167,10 +167,10 @@ The configurations run side by side: the whole circuit on every core, and the dr
 one core beside it. A whole run of `.ci/run` in a fresh clone with an empty HOME and the shared folder
 beside it took 42 minutes on 8 cores (285 CPU minutes). signoff/core.toml ended SIGNOFF PASS after
 19 minutes, and signoff/sokmix.toml ended SIGNOFF OPEN after 41 minutes, with every failing row on the
-pending list. A second run of the same circuits and benches, two commits later with changes to text only,
+pending list. A second run of the same circuits and benches, on a later commit that changed text only,
 gave the same figures and exited 0, but took 52 minutes. The machine ran about a quarter slower in it (each
 staircase 33 to 35 minutes, the static samples 63 to 104 s on average per corner), so the aim of 45 minutes
-is met only with little margin and is listed in signoff/pending. The figures below are from the first run.
+was met in one run and missed in the other, and it is listed in signoff/pending. The figures below are from the first run.
 
 The four staircases start first and run 26 to 27 minutes each. The 120 static samples fill the other cores
 and took 69 s of wall time each on average (62, 73, 53 and 88 s at typical, slow_cold, slow_hot and
