@@ -720,12 +720,14 @@ wiring capacitance of each output is given in section 2.3.
 2.3 Results
 -----------
 
-The checks below come from one run of ``signoff run signoff/core.toml -j 2``, which ended SIGNOFF PASS. The
+The checks below come from the whole CI run in the README, on the layout of fingers of two and four units,
+where ``signoff run -j 1 signoff/core.toml`` ended SIGNOFF PASS. The
 group-current error is taken on the extracted layout, with bias_gen and load_pair as schematics. Its bench
 (benches/core_groups.sp) switches each of the 19 switching cells on alone with its gp at vddd through 100 Ω,
 and compares the cell's current in outp with its units' share, units/255, of the sum over the 19 cells. The
-bias_gen of this run sets a 20 µA unit current (full scale 257 to 265 mV across one load over the typical
-samples). Each sample takes about 2.4 s of CPU time in ngspice. The errors are higher than with the 25 µA
+bias_gen sets a 20 µA unit current. In the earlier run on the layout of one finger per unit, full scale was
+257 to 265 mV across one load over the typical samples and each sample took about 2.4 s of CPU time; those
+two figures were not read again on the present layout. The errors are higher than with the 25 µA
 unit of the first layout run (0.197 LSB at worst), and the extracted netlist of the first-cut layout gives
 the same levels as this one in the same samples, so the change comes from the unit current.
 
@@ -740,10 +742,10 @@ the same levels as this one in the same samples, so the change comes from the un
      - no violation (density and antenna rules not run)
      - none
    * - LVS, Magic and netgen
-     - 316 devices and 45 ports match, 68 shorted dummies dropped
+     - 125 devices and 85 nets match once netgen has merged parallel devices, 68 shorted dummies dropped
      - match
    * - Group-current error, 30 samples at each corner
-     - at most 0.175 LSB at typical, 0.211 at slow_cold, 0.138 at slow_hot and 0.213 at fast_cold
+     - at most 0.174 LSB at typical, 0.212 at slow_cold, 0.132 at slow_hot and 0.214 at fast_cold
      - at most 0.5 LSB
    * - Planted fault, tests/faults/open_gate_strap.patch
      - every gp gate strap stops short of its gate via, caught by LVS
