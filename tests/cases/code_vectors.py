@@ -12,6 +12,8 @@ SEQUENCES = {
     "carrier": [255, 255, 255, 0, 0],
     # Two samples of code 8 and the rising staircase. Then the memory of large steps: code 128
     # entered from 255 and from a settled 0, full code entered from 0, and code 8 from full code.
+    # The model's reference: full code held as long as in the carrier bench.
+    "model_reference": [255, 255, 255],
     "staircase": [8, 8, 24, 41, 57, 74, 90, 107, 123, 140, 156, 173, 189, 206, 222, 239, 255, 128, 0, 0, 128, 0, 255, 8],
 }
 
@@ -35,6 +37,47 @@ def vector_file(name, codes):
     return "\n".join(lines) + "\n"
 
 
+# Model bench: code 0, each cell alone, then codes in rising order. The bits come
+# straight from d_source, so a segment need not be a whole sample. Codes 15, 127 and
+# 240 are the check of the fit, and code 255 is left out of this run.
+CELL_NAMES = [f"t{index}" for index in range(1, 16)] + ["b8", "b4", "b2", "b1"]
+MODEL_ORDER = ["b1", "b2", "b4", "b8"] + [f"t{index}" for index in range(1, 16)]
+MODEL_CODES = [15, 32, 64, 96, 127, 160, 192, 224, 240, 248]
+SEGMENT_CYCLES = 8
+FIRST_SEGMENT_CYCLES = 10
+BIT_LEAD = 100e-12 + 31.25e-12 / 2
+
+
+def cell_bits(cells):
+    """Bit levels in d_source order (therm[14] .. therm[0], bin[3] .. bin[0]) for a set of on cells."""
+    order = [f"t{index}" for index in range(15, 0, -1)] + ["b8", "b4", "b2", "b1"]
+    return " ".join("1s" if name in cells else "0s" for name in order)
+
+
+def code_cells(code):
+    return {f"t{index}" for index in range(1, code // 16 + 1)} | {f"b{weight}" for weight in (8, 4, 2, 1) if code & weight}
+
+
+def model_segments():
+    """(start, on cells) of each segment; the first starts at the operating point."""
+    patterns = [set()] + [{name} for name in MODEL_ORDER] + [code_cells(code) for code in MODEL_CODES]
+    starts = [0.0] + [(FIRST_SEGMENT_CYCLES + index * SEGMENT_CYCLES) * LO_PERIOD + BIT_LEAD
+                      for index in range(len(patterns) - 1)]
+    return list(zip(starts, patterns))
+
+
+def model_vector_file():
+    lines = ["* model_cells.vec  --  written by code_vectors.py",
+             "* time        therm14 .. therm0  bin3 .. bin0"]
+    for start, cells in model_segments():
+        lines.append(f"{f'{start * 1e9:.6f}n':<12}  {cell_bits(cells)}")
+    return "\n".join(lines) + "\n"
+
+
+def model_stop_time():
+    return (FIRST_SEGMENT_CYCLES + (len(model_segments()) - 1) * SEGMENT_CYCLES) * LO_PERIOD
+
+
 def stop_time(codes):
     """End of the transient: just past the edge that closes the last sample's window."""
     return FIRST_EDGE + len(codes) * SAMPLE + 0.1e-9
@@ -45,3 +88,5 @@ if __name__ == "__main__":
     for name, codes in SEQUENCES.items():
         (folder / f"{name}.vec").write_text(vector_file(name, codes))
         print(f"{name}: stop at {stop_time(codes) * 1e9:.4f} ns")
+    (folder / "model_cells.vec").write_text(model_vector_file())
+    print(f"model_cells: stop at {model_stop_time() * 1e9:.4f} ns")

@@ -1,0 +1,29 @@
+* model_cells.sp  --  code 0, each cell alone and codes for the compression fit
+
+.include interface.inc
+.include lo_running.inc
+.include bit_drive.inc
+
+* ----------------------------------------------------------------------------
+* Cell bits straight from a vector source
+* ----------------------------------------------------------------------------
+acells
++ [therm_d14 therm_d13 therm_d12 therm_d11 therm_d10 therm_d9 therm_d8
++  therm_d7  therm_d6  therm_d5  therm_d4  therm_d3  therm_d2 therm_d1 therm_d0
++  bin_d3 bin_d2 bin_d1 bin_d0]
++ cell_source
+.model cell_source d_source(input_file = "$ROOT/tests/cases/model_cells.vec")
+
+.option method=gear reltol=1e-3 klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(lo_src_p) v(vddd_src)
+save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3)
+tran 1p 100.8333n 0 4p
+wrdata model_cells.dat v(outp) v(outn) v(lo_src_p) v(vddd_src)
++ v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3)
+.endc
+
+.end
