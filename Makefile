@@ -12,7 +12,7 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(CONFIGS)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all setup rtl sizing layout picture typical test signoff static300 clean
+.PHONY: all setup rtl logic sizing layout picture typical test signoff static300 clean
 
 all: rtl sizing layout
 
@@ -35,6 +35,10 @@ rtl: $(BUILD)/rtl/decoder_cosim.vvp
 $(BUILD)/rtl/decoder_cosim.vvp: rtl/decoder.sv benches/decoder_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Decoder benches in Icarus, logs in build/logic/
+logic:
+	python3 -m post.logic
 
 # ----------------------------------------------------------------------------
 # Generated sources and sizing tables
