@@ -589,6 +589,17 @@ the whole cycle and leaves it at each crossing. This is the headroom that the ri
 codes, where outp swings lowest, and it is the likely cause of the 1.95 LSB bow there (R14). It was read,
 not isolated by a run with ideal sources, and it stays open with tail_margin in signoff/pending.
 
+1.30 Decoder benches in Icarus
+------------------------------
+
+The first compile of the self-checking bench stopped with "sorry: unpacked array parameters are not supported
+yet", so the list of binary steps is a variable. The runner post/logic.py fails a bench whose compile log holds
+such a message even when iverilog exits 0.
+
+A reset driven low by the declaration's initial value (``logic rst_n = 1'b0``) makes no negedge event in
+Icarus, and in a test without a clock the decoder's outputs were still X at 1 ns. Both benches drive rst_n
+low from an initial block at time 0.
+
 2 Drawn core
 ============
 

@@ -73,6 +73,18 @@ merged parallel devices), and the planted layout fault caught.
 |---|---|---|---|
 | Group-current error, 30 samples per corner | 0.214 LSB (fast_cold) | at most 0.5 LSB | `signoff run signoff/core.toml`, extracted |
 
+The decoder's two Icarus benches run on the RTL through the model with equal unit cells, at 150 MHz. They
+were run alone with `signoff sim signoff/sokmix.toml logic`, not yet in a whole CI run, and took 2.5 s.
+
+| Bench | Checks | Failures | Limit |
+|---|---|---|---|
+| Self-checking bench (benches/decoder_check.sv) | 18514 | 0 | |
+| Reset test (benches/decoder_reset.sv) | 488 | 0 | |
+| Total, figure logic.failures | | 0 | at most 0 |
+
+With the planted fault binary_bit_late applied by hand to a copy of the project, the same runner counted
+8638 and 11 failures, 8649 in total. signoff's own faults check has not run it yet.
+
 ## 2 Getting started
 
 The first command runs the main job, the whole circuit at the typical corner through the static, carrier and
@@ -150,8 +162,8 @@ twice the gate that an inverter would need, and the LO buffer is the largest sin
 | circuits/ | one SPICE subcircuit per block, the core's schematic and the top sokmix.sp |
 | layout/ | the gdstk script that draws the core, and the script that renders its picture |
 | rtl/ | the registered decoder |
-| benches/ | the static, carrier and staircase decks, the bench interface and the decoder's co-simulation glue |
-| post/ | the measurement code that the benches run after ngspice (DFT, DNL and INL) |
+| benches/ | the static, carrier and staircase decks, the bench interface, the decoder's co-simulation glue, and its self-checking bench and reset test in Icarus |
+| post/ | the measurement code that the benches run after ngspice (DFT, DNL and INL), and the runner of the decoder benches |
 | sizing/ | scripts that build the gm/ID and inverter-delay tables |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | tests/ | tests of the measurement code, and the code sequences in tests/cases/ |
