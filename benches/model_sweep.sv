@@ -12,7 +12,7 @@ module model_sweep #(
   localparam real PERIOD = 6.667;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n;
   logic [7:0]  code = '0;
   logic [14:0] therm;
   logic [3:0]  bin;
@@ -27,6 +27,7 @@ module model_sweep #(
   initial begin : sweep
     int table_file;
 
+    rst_n = 1'b0;
     table_file = $fopen(TABLE, "w");
     if (table_file == 0) $fatal(1, "cannot write %s", TABLE);
     $fdisplay(table_file, "code,out_re,out_im,amplitude,phase_deg");
