@@ -12,8 +12,10 @@ from post.samples import bit_names, code_of
 from post.waveform import BadData, read_table
 
 
-def figures(path):
-    """The deck walks the codes in its own order and the bits say which code each point is.
+def curves(path):
+    """DNL and INL of every code, in LSB.
+
+    The deck walks the codes in its own order and the bits say which code each point is.
 
     The sweep runs in half steps, and a half step only starts the next point with the output held, so the
     levels are read at the whole steps alone.
@@ -27,7 +29,11 @@ def figures(path):
              for row in rows]
     if sorted(codes) != list(range(256)):
         raise BadData(f"{path}: the whole steps are not the codes 0 to 255, each once")
-    dnl, inl = end_point(np.asarray(columns["level"])[rows][np.argsort(codes)])
+    return end_point(np.asarray(columns["level"])[rows][np.argsort(codes)])
+
+
+def figures(path):
+    dnl, inl = curves(path)
     return {"dnl_lsb": abs(worst(dnl)[0]), "inl_lsb": abs(worst(inl)[0])}
 
 
