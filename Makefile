@@ -12,7 +12,7 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(CONFIGS)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all setup rtl sizing layout picture typical test signoff static300 clean
+.PHONY: all setup rtl sizing layout picture typical test signoff static300 flow clean
 
 all: rtl sizing layout
 
@@ -95,6 +95,12 @@ signoff: setup rtl layout
 # ----------------------------------------------------------------------------
 static300: setup rtl layout
 	signoff sim signoff/sokmix.toml static --corner slow_cold --samples 300
+
+# ----------------------------------------------------------------------------
+# Decoder through the kit's OpenROAD flow, into build/flow
+# ----------------------------------------------------------------------------
+flow:
+	python3 flow/flow.py
 
 clean:
 	rm -rf $(BUILD)
