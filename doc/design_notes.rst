@@ -829,3 +829,13 @@ of the run but moved the AM-PM by 0.15° (3.85°), and 12 ps saved nothing. On t
 staircase an abstol of 1e-10 A with a vntol of 10 µV saved 4%, a trtol of 14 saved 2%, and both with a
 chgtol of 1e-15 C cost 39% more. The staircase keeps its 4 ps step and ngspice's default abstol, vntol,
 trtol and chgtol. In the whole CI run of the README, on this core, each staircase took 26 to 27 minutes.
+
+3 Decoder flow
+==============
+
+3.1 Die of the decoder
+----------------------
+
+A first die of 85 µm with a 50 µm core stopped the flow in pdngen (PDN-0185), because the platform's grid
+places its first TopMetal1 strap 13.6 µm into the core and needs about 54 µm of core width. The die is now
+95 µm with a 60 µm core, which leaves the 76 cells at 42% of the core area (`python3 flow/flow.py`).

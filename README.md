@@ -96,7 +96,8 @@ The project needs these tools on the machine:
 | KLayout, Magic and Netgen | the DRC, extraction and LVS of the core that `signoff` runs, and the picture of the layout in doc/ (`make picture`) |
 
 `make signoff` runs `signoff run` on each configuration in signoff/, `make sizing` writes the gm/ID and
-inverter-delay tables to build/sizing/, and `make layout` writes the core's GDS to build/layout/.
+inverter-delay tables to build/sizing/, `make layout` writes the core's GDS to build/layout/, and `make flow`
+takes the decoder through the kit's OpenROAD flow into build/flow/.
 
 ## 3 Design
 
@@ -150,6 +151,7 @@ twice the gate that an inverter would need, and the LO buffer is the largest sin
 | circuits/ | one SPICE subcircuit per block, the core's schematic and the top sokmix.sp |
 | layout/ | the gdstk script that draws the core, and the script that renders its picture |
 | rtl/ | the registered decoder |
+| flow/ | the decoder's OpenROAD flow script, its configuration and its SDC |
 | benches/ | the static, carrier and staircase decks, the bench interface and the decoder's co-simulation glue |
 | post/ | the measurement code that the benches run after ngspice (DFT, DNL and INL) |
 | sizing/ | scripts that build the gm/ID and inverter-delay tables |
