@@ -21,7 +21,7 @@ BENCHES = ROOT / "benches"
 CELLS = [f"t{index}" for index in range(1, 16)] + ["b1", "b2", "b4", "b8"]
 CELL_UNITS = {**{f"t{index}": 16 for index in range(1, 16)}, "b1": 1, "b2": 2, "b4": 4, "b8": 8}
 CHECK_CODES = [15, 127, 240]
-WINDOW_CYCLES = 4
+WINDOW_CYCLES = 2
 
 # Bit order of the vector file and of bit_names(): therm[14] .. therm[0], bin[3] .. bin[0]
 VECTOR_CELLS = [f"t{index}" for index in range(15, 0, -1)] + ["b8", "b4", "b2", "b1"]

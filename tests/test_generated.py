@@ -2,9 +2,12 @@
 # test_generated.py  --  committed files equal their generators' output
 # ============================================================================
 
+import re
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -21,6 +24,17 @@ def test_source_array_is_generated(tmp_path):
 def test_code_vectors_are_generated():
     for name, codes in code_vectors.SEQUENCES.items():
         assert code_vectors.vector_file(name, codes) == (ROOT / "tests" / "cases" / f"{name}.vec").read_text()
+
+
+def test_model_schedule_is_generated():
+    assert code_vectors.model_vector_file() == (ROOT / "tests" / "cases" / "model_cells.vec").read_text()
+
+
+@pytest.mark.parametrize("deck", ["carrier", "staircase", "model_reference", "model_cells"])
+def test_decks_stop_where_their_sequences_end(deck):
+    found = re.search(r"^tran 1p ([0-9.]+)n ", (ROOT / "benches" / f"{deck}.sp").read_text(), re.MULTILINE)
+    stop = code_vectors.model_stop_time() if deck == "model_cells" else code_vectors.stop_time(code_vectors.SEQUENCES[deck])
+    assert float(found.group(1)) == pytest.approx(stop * 1e9, abs=1e-4)
 
 
 def test_array_groups_are_common_centroid():

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from post.model import (CELLS, CHECK_CODES, code_cells, code_of_cells, figures, fit, flat_deck, predict,
-                        read_schedule, read_sweep, run_model, segment_windows, write_parameters)
+                        read_schedule, read_sweep, run_model, segment_windows, write_parameters, WINDOW_CYCLES)
 from post.samples import LO_PERIOD
 from post.waveform import BadData
 
@@ -102,9 +102,8 @@ def test_schedule_and_windows(tmp_path):
     assert [cells for _, cells in schedule] == [frozenset(), {"b1"}, {"t15"}]
     assert schedule[1][0] == pytest.approx(4.282292e-9)
     windows = segment_windows(schedule, 26 * LO_PERIOD)
-    assert windows[0][1:] == pytest.approx((6 * LO_PERIOD, 10 * LO_PERIOD))
-    assert windows[1][1:] == pytest.approx((14 * LO_PERIOD, 18 * LO_PERIOD))
-    assert windows[2][1:] == pytest.approx((22 * LO_PERIOD, 26 * LO_PERIOD))
+    for (_, first, last), end in zip(windows, (10, 18, 26)):
+        assert (first, last) == pytest.approx(((end - WINDOW_CYCLES) * LO_PERIOD, end * LO_PERIOD))
 
 
 @pytest.mark.parametrize("line", ["1n 0s 1s", "2n " + " ".join(["0s"] * 18 + ["x"]), "0.5n " + " ".join(["0s"] * 19)])
@@ -116,7 +115,7 @@ def test_garbled_schedule_fails(tmp_path, line):
 
 
 def test_short_segment_fails():
-    schedule = [(0.0, frozenset()), (2 * LO_PERIOD + 1e-10, frozenset(["b1"]))]
+    schedule = [(0.0, frozenset()), ((WINDOW_CYCLES - 1) * LO_PERIOD + 1e-10, frozenset(["b1"]))]
     with pytest.raises(BadData):
         segment_windows(schedule, 10 * LO_PERIOD)
 

@@ -43,8 +43,8 @@ def vector_file(name, codes):
 CELL_NAMES = [f"t{index}" for index in range(1, 16)] + ["b8", "b4", "b2", "b1"]
 MODEL_ORDER = ["b1", "b2", "b4", "b8"] + [f"t{index}" for index in range(1, 16)]
 MODEL_CODES = [15, 32, 64, 96, 127, 160, 192, 224, 240, 248]
-SEGMENT_CYCLES = 8
-FIRST_SEGMENT_CYCLES = 10
+SEGMENT_CYCLES = 7
+FIRST_SEGMENT_CYCLES = 7
 BIT_LEAD = 100e-12 + 31.25e-12 / 2
 
 
