@@ -78,7 +78,8 @@ def simulate(folder, names):
         if run.wait() != 0:
             raise BadData(f"{name}: ngspice exited with {run.returncode}")
         text = (folder / f"{name}.log").read_text()
-        if re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE) or "simulation(s) aborted" in text:
+        if (re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE) or "simulation(s) aborted" in text
+                or "Unable to open" in text or "mismatched XSPICE" in text):
             raise BadData(f"{name}: ngspice reported an error")
         if not (folder / f"{name}.dat").is_file():
             raise BadData(f"{name}: no waveform written")
