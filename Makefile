@@ -73,6 +73,7 @@ typical: setup rtl layout
 	signoff sim signoff/sokmix.toml static --corner typical --samples 0
 	signoff sim signoff/sokmix.toml carrier --corner typical
 	signoff sim signoff/sokmix.toml staircase --corner typical
+	signoff sim signoff/sokmix.toml model --corner typical
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

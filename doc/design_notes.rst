@@ -850,3 +850,60 @@ trtol and chgtol. In the whole CI run of the README, on this core, each staircas
 A first die of 85 µm with a 50 µm core stopped the flow in pdngen (PDN-0185), because the platform's grid
 places its first TopMetal1 strap 13.6 µm into the core and needs about 54 µm of core width. The die is now
 95 µm with a 60 µm core, which leaves the 76 cells at 42% of the core area (`python3 flow/flow.py`).
+
+4 Model bench
+=============
+
+4.1 Settling of the cell segments
+---------------------------------
+
+The first cut of the model bench held each segment of its cells run for 8 LO cycles and read the last 4. At
+typical (extracted core, the cells deck run once by hand) the fundamental of each single cycle was compared
+with the last cycle of its segment. A 16-unit cell that turns on while another turns off is still 0.5 LSB
+short in the fourth cycle after its bit changes, 0.15 LSB in the fifth and 0.04 LSB in the sixth. The cells t1,
+t5, t9 and t13 settle about three times faster than the others. Read over the last 4 cycles the model had an
+AM-AM INL of 0.55 LSB, and the check codes were off by up to 0.25 LSB. Over the last 2 cycles the same run
+gave 0.17 LSB and 0.22 LSB.
+
+Reading windows that end one cycle early stood in for shorter segments. Segments of 7 cycles read over their
+last 2 gave 0.30 LSB of INL and 0.14 LSB at the check codes, and segments of 6 gave 1.07 LSB and 0.46 LSB.
+The bench now holds 7 cycles a segment and reads the last 2, so its transient is 210 LO cycles instead of 242.
+The cells run took 15.3 CPU minutes at 242 cycles, and the full-code reference run 4.5 CPU minutes.
+
+4.2 Case of the co-simulation path
+----------------------------------
+
+ngspice lowers the case of the d_cosim path, so a project folder with a capital letter in its path leaves the
+decoder unloaded. The decoder's outputs then stay low and ngspice only warns ("Unable to open input file"). In
+a worktree named with a capital the reference run read code 0 where it expected 255, and the bench stopped on
+that. The bench now also stops on the warning itself. The project must be checked out under a path in lower
+case.
+
+4.3 Planted fault that moves a model figure
+-------------------------------------------
+
+The first candidate was the cascode of bias_gen's vbn diode branch at half width (xcasb at 4 µm). The model
+bench at slow_cold read an AM-AM INL of 1.50 LSB and a full-code error of 0.019 dB with it, against 1.47 LSB
+and 0.015 dB on the clean circuit, so neither row moved. The cells run and the full-code reference run hold the
+same faulty circuit, and a static fault that shifts every cell alike is fitted into the cell phasors and the
+compression, so the model follows it. The planted fault is now a swapped pair of bit wires at the top: the
+8-unit cell's driver takes bin[2] and the 4-unit cell's driver bin[3]. At slow_hot the model bench read an
+AM-AM INL of 5.52 LSB with it (1.24 LSB clean) and a full-code error of 0.010 dB. It is caught by amam_inl, and
+model_agreement does not move either.
+
+4.4 Bias memory in the model's codes
+------------------------------------
+
+The compression is fitted from codes that the cells run enters in rising steps of about 32 units, each held
+7 LO cycles. At fast_cold the full-code reference run read its three samples 3.17, 0.96 and 0 LSB apart
+(the last taken as zero), which is a settling time constant near 5.6 ns, the vcas line's. The code segments
+carry the same memory. Code 248 of the cells run stands 1.07 LSB below the line from code 0 to the settled
+full code of the reference run, and the fit's end point at code 255 sits 0.017 dB (about 0.5 LSB) below the
+reference.
+
+The model's AM-AM INL at fast_cold therefore depends on the shape given to the compression. The same run
+fitted with a compression of first, second and third order gave 1.09, 1.94 and 1.49 LSB, with the check
+codes within 0.12, 0.15 and 0.12 LSB in each case. The model keeps the second order, which reads highest of
+the three. Its figure of 1.94 LSB meets the 2 LSB row by less than the spread of these fits, so the row is
+met at fast_cold only within the accuracy of the model bench. Holding each code longer would take more than
+the 256 LO cycles that a corner may use (τ near 5.6 ns is about 13 LO cycles).

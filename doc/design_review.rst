@@ -61,19 +61,26 @@ below gives each finding with its failing case, severity, the fix taken, and the
    * - R7
      - A compression fit through code 255 makes the model agreement row read its own fit residual.
      - medium
-     - The fit leaves out code 255, which is compared with a separate whole-circuit run.
-     - model bench and a planted circuit fault (not built yet)
+     - The fit leaves out code 255, and the model's code 255 is compared with a separate whole-circuit run
+       through the decoder. A static circuit fault is fitted into the cell phasors, so a cascode at half
+       width in bias_gen did not move the row (design notes 4.3), and the planted circuit fault moves
+       amam_inl instead.
+     - model bench, full_code_error_db (0.015 to 0.032 dB at the four corners, model bench runs on the
+       extracted core); planted fault binary_bits_swapped (amam_inl 5.52 LSB at slow_hot)
    * - R8
      - Cell phasors taken from cell-alone runs count the code-0 leakage once per on cell.
      - medium-high
      - Each cell's phasor less the code-0 run, the code-0 phasor added once, the error printed as an
        absolute value.
-     - model bench (not built yet)
+     - model bench, check_error_lsb: codes 15, 127 and 240 of the same transient, left out of the fit, within
+       0.16, 0.17, 0.35 and 0.15 LSB of the model at typical, slow_cold, slow_hot and fast_cold; test_model.py
+       (leakage counted once)
    * - R9
      - Twenty cell-alone runs cost about 17.5 minutes a corner.
      - low
-     - One model transient of at most 256 LO cycles per corner.
-     - timed CI run (model bench not built yet)
+     - One model transient of 210 LO cycles per corner (segments of 7 cycles, design notes 4.1), and the
+       full-code reference run beside it.
+     - timed CI run (README, section 5)
    * - R10
      - Bias memory: after a 0 to 255 step the residue on vbn makes code 128 read high when entered from 0
        and low when entered from 255. The rising staircase has nearly the same gain error at every step,

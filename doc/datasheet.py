@@ -1,10 +1,11 @@
 # ============================================================================
-# plots.py  --  datasheet curves from a sign-off run's own outputs
+# datasheet.py  --  datasheet curves and row table from a sign-off run
 # ============================================================================
 
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -93,14 +94,64 @@ def staircase_steps(run, folder):
     save(figure, folder / "staircase_steps.png")
 
 
+# ----------------------------------------------------------------------------
+# Row table
+# ----------------------------------------------------------------------------
+SOURCES = {
+    "staircase": "whole circuit, extracted core",
+    "static": "whole circuit, extracted core, 30 mismatch samples",
+    "carrier": "whole circuit, extracted core",
+    "model": "model fitted from the extracted core",
+    "logic": "RTL in Icarus",
+    "flow": "routed decoder",
+}
+
+
+def row_table(run, limits, path, title):
+    """One line per row of the limits, with the worst figure of each corner and its margin to the limit."""
+    spec = tomllib.loads(Path(limits).read_text())
+    corners = [corner["name"] for corner in spec["corner"]]
+    values = {}
+    with open(run / "spec" / "values.csv", newline="") as table:
+        for row in csv.DictReader(table):
+            corner = row["where"].split(" sample ")[0]
+            values.setdefault((row["row"], corner), []).append(float(row["value"]))
+
+    lines = [f".. Written by doc/datasheet.py from the values of {title}; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 16 14 " + " ".join(["11"] * len(corners)) + " 24", "",
+             "   * - Row", "     - Limit", *[f"     - {corner}" for corner in corners], "     - Source"]
+    for row in spec["spec"]:
+        bound = [f"at least {row['min']:g}" for _ in [0] if "min" in row] + [f"at most {row['max']:g}" for _ in [0] if "max" in row]
+        unit = row.get("unit", "")
+        cells = []
+        for corner in corners:
+            found = values.get((row["name"], corner))
+            if not found or corner not in row.get("corners", corners):
+                cells.append("")
+                continue
+            worst = max(found) if "max" in row else min(found)
+            margins = [row["max"] - worst] if "max" in row else []
+            margins += [worst - row["min"]] if "min" in row else []
+            margin = min(margins)
+            cells.append(f"{worst:.3g} ({'+' if margin >= 0 else ''}{margin:.3g})")
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines += [f"   * - {label}", f"     - {' and '.join(bound)} {unit}".rstrip(), *[f"     - {cell}".rstrip() for cell in cells],
+                  f"     - {SOURCES[row['figure'].split('.')[0]]}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="output folder of signoff run on signoff/sokmix.toml")
+    parser.add_argument("--title", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--output", type=Path, default=Path(__file__).resolve().parent)
+    parser.add_argument("--limits", type=Path, default=Path(__file__).resolve().parent.parent / "signoff" / "sokmix.limits.toml")
     arguments = parser.parse_args()
     model_curves(arguments.run, arguments.output)
     static_worst(arguments.run, arguments.output)
     staircase_steps(arguments.run, arguments.output)
+    row_table(arguments.run, arguments.limits, arguments.output / "datasheet_rows.rst", arguments.title)
 
 
 if __name__ == "__main__":
