@@ -12,7 +12,7 @@ CONFIGS   := $(sort $(filter-out %.limits.toml,$(CONFIGS)))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all setup rtl logic sizing layout picture typical test signoff static300 flow clean
+.PHONY: all setup rtl logic sizing layout picture typical test signoff static300 flow datasheet clean
 
 all: rtl sizing layout
 
@@ -106,6 +106,16 @@ static300: setup rtl layout
 # ----------------------------------------------------------------------------
 flow:
 	python3 flow/flow.py
+
+# ----------------------------------------------------------------------------
+# Datasheet curves and row table from a whole sign-off run
+# ----------------------------------------------------------------------------
+# make datasheet RUN=build/signoff/sokmix TITLE="the whole CI run on commit <hash>"
+RUN   ?= $(BUILD)/signoff/sokmix
+TITLE ?= the sign-off run in $(RUN)
+
+datasheet: setup
+	$(PYTHON) doc/datasheet.py $(RUN) --title "$(TITLE)"
 
 clean:
 	rm -rf $(BUILD)

@@ -73,17 +73,29 @@ merged parallel devices), and the planted layout fault caught.
 |---|---|---|---|
 | Group-current error, 30 samples per corner | 0.214 LSB (fast_cold) | at most 0.5 LSB | `signoff run signoff/core.toml`, extracted |
 
-The decoder's two Icarus benches run on the RTL through the model with equal unit cells, at 150 MHz. They
-were run alone with `signoff sim signoff/sokmix.toml logic`, not yet in a whole CI run, and took 2.5 s.
+The real-number model is fitted at each corner by the model bench from one transient of the whole circuit
+with the extracted core, and its 256-code sweep runs in Icarus. The table gives its figures from the same CI
+run. The datasheet (doc/datasheet.rst) gives every row at every corner, the model's equation and its curves.
 
-| Bench | Checks | Failures | Limit |
+| Figure | Typical | Worst corner | Limit | Bench |
+|---|---|---|---|---|
+| AM-AM INL over all 256 codes, model | 0.40 LSB | 1.94 LSB (fast_cold) | at most 2 LSB | model |
+| Model against the transistors at full code | 0.022 dB | 0.032 dB (slow_hot) | at most 0.5 dB | model |
+| Model against the transistors at codes 15, 127 and 240 | 0.16 LSB | 0.35 LSB (slow_hot) | | model |
+
+At fast_cold the model's codes carry the bias memory of their rising steps, and its AM-AM INL is met only
+within the spread of the compression fit (design notes 4.4).
+
+The decoder's self-checking bench and reset test run on the RTL through the model with equal unit cells, at
+150 MHz, and the decoder goes through the kit's OpenROAD flow. The table gives their figures from the same CI
+run.
+
+| Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Self-checking bench (benches/decoder_check.sv) | 18514 | 0 | |
-| Reset test (benches/decoder_reset.sv) | 488 | 0 | |
-| Total, figure logic.failures | | 0 | at most 0 |
-
-With the planted fault binary_bit_late applied by hand to a copy of the project, the same runner counted
-8638 and 11 failures, 8649 in total. signoff's own faults check has not run it yet.
+| Failures of the self-checking bench and the reset test | 0 | at most 0 | logic |
+| Setup slack after routing, slow and fast Liberty, 5% derate | 3.445 ns | at least 0 | flow |
+| Hold slack after routing, slow and fast Liberty, 5% derate | 0.106 ns | at least 0 | flow |
+| Routing and antenna violations | 0 | at most 0 | flow |
 
 ## 2 Getting started
 
@@ -163,13 +175,14 @@ twice the gate that an inverter would need, and the LO buffer is the largest sin
 | circuits/ | one SPICE subcircuit per block, the core's schematic and the top sokmix.sp |
 | layout/ | the gdstk script that draws the core, and the script that renders its picture |
 | rtl/ | the registered decoder |
+| model/ | the real-number SystemVerilog model of the output phasor |
 | flow/ | the decoder's OpenROAD flow script, its configuration and its SDC |
-| benches/ | the static, carrier and staircase decks, the bench interface, the decoder's co-simulation glue, and its self-checking bench and reset test in Icarus |
-| post/ | the measurement code that the benches run after ngspice (DFT, DNL and INL), and the runner of the decoder benches |
+| benches/ | the static, carrier and staircase decks, the model bench's two decks and its 256-code sweep, the bench interface, the decoder's co-simulation glue, and the decoder's self-checking bench and reset test in Icarus |
+| post/ | the measurement code that the benches run after ngspice (DFT, DNL and INL), the model bench with its fit, and the runner of the decoder benches |
 | sizing/ | scripts that build the gm/ID and inverter-delay tables |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | tests/ | tests of the measurement code, and the code sequences in tests/cases/ |
-| doc/ | the design review, the design notes and a picture of the core's layout |
+| doc/ | the datasheet with its curves and the script that draws them, the design review, the design notes and a picture of the core's layout |
 
 ## 5 Sign-off and CI
 
