@@ -84,12 +84,16 @@ test: setup rtl
 # The configurations run side by side, each with its own log, printed in turn. The
 # whole circuit's staircases and fault reruns set the length of the run, so it
 # takes every core and each other configuration runs on a single core beside it.
+# signoff starts the whole circuit's jobs in the order of the locked rows, so the
+# model bench and its fault rerun start last. Half as many jobs again as there
+# are cores lets them start while the short static samples still fill the queue.
 WHOLE := signoff/sokmix.toml
+JOBS  := $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 signoff: setup rtl layout
 	mkdir -p $(BUILD)/logs
 	for config in $(CONFIGS); do \
-	  cores=$$([ $$config = $(WHOLE) ] || echo "-j 1"); \
+	  cores=$$([ $$config = $(WHOLE) ] && echo "-j $(JOBS)" || echo "-j 1"); \
 	  signoff run $$cores $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
 	done; \
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \

@@ -129,10 +129,12 @@ def row_table(run, limits, path, title):
             if not found or corner not in row.get("corners", corners):
                 cells.append("")
                 continue
-            worst = max(found) if "max" in row else min(found)
-            margins = [row["max"] - worst] if "max" in row else []
-            margins += [worst - row["min"]] if "min" in row else []
-            margin = min(margins)
+            # A floor of zero under a ceiling is the floor of an absolute value, so the
+            # margin is taken to the ceiling alone.
+            ceiling = "max" in row
+            floor = "min" in row and not (ceiling and row["min"] == 0)
+            worst = max(found) if ceiling else min(found)
+            margin = min(([row["max"] - worst] if ceiling else []) + ([worst - row["min"]] if floor else []))
             cells.append(f"{worst:.3g} ({'+' if margin >= 0 else ''}{margin:.3g})")
         label = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {label}", f"     - {' and '.join(bound)} {unit}".rstrip(), *[f"     - {cell}".rstrip() for cell in cells],

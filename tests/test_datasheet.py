@@ -28,6 +28,13 @@ max    = 0.5
 unit   = "LSB"
 
 [[spec]]
+name   = "agreement"
+figure = "model.full_code_error_db"
+min    = 0.0
+max    = 0.5
+unit   = "dB"
+
+[[spec]]
 name   = "pout"
 figure = "carrier.pout_dbm"
 min    = -4.0
@@ -46,10 +53,12 @@ def table(tmp_path, rows):
 @pytest.mark.parametrize("order", [(0.2, 0.45), (0.45, 0.2)])
 def test_worst_sample_and_margin_in_both_orders(tmp_path, order):
     text = table(tmp_path, [f"dnl,typical sample 1,{order[0]},LSB,schematic", f"dnl,typical sample 2,{order[1]},LSB,schematic",
-                            "pout,typical,-0.25,dBm,schematic", "pout,slow_cold,-4.5,dBm,schematic"])
+                            "pout,typical,-0.25,dBm,schematic", "pout,slow_cold,-4.5,dBm,schematic",
+                            "agreement,typical,0.02,dB,schematic"])
     assert "     - 0.45 (+0.05)" in text
     assert "     - -0.25 (+3.75)" in text
     assert "     - -4.5 (-0.5)" in text
+    assert "     - 0.02 (+0.48)" in text
 
 
 def test_missing_values_fail(tmp_path):
