@@ -98,7 +98,7 @@ sign-off configuration.
 
 The table gives every row of the specification with the worst figure at each corner and, in parentheses, its
 margin to the limit (negative where the row is missed). It was written by doc/datasheet.py from the values of
-the whole CI run on commit 7c7ea77 (`.ci/run` in a fresh clone). The transistor benches simulate the whole
+the whole CI run on commit ffa924c (`.ci/run` in a fresh clone). The transistor benches simulate the whole
 circuit with the core extracted from its layout (capacitance only) and every other block from its schematic.
 The static rows are the worst of 30 mismatch samples per corner. The model rows come from the real-number model
 fitted at each corner from the extracted core, the logic row from the RTL, and the slack and route rows from the
@@ -112,7 +112,7 @@ fast_cold. Section 11 gives the causes.
 5 Supply power
 ==============
 
-At typical and full code the IP draws 17.79 mW (carrier bench, CI run on commit 7c7ea77, extracted core),
+At typical and full code the IP draws 17.79 mW (carrier bench, CI run on commit ffa924c, extracted core),
 against the limit of 18 mW. The table splits it by block. The split comes from a diagnostic copy of the carrier
 deck at typical, run to 24 ns, in which bias_gen and lo_buffer were fed through their own 0 V probes. The
 drivers' share is the rest of vddd.
@@ -158,7 +158,7 @@ specification sets the limit at typical only.
 
 Static DNL and INL are taken from one output side's DC current with the LO held high, over all 256 codes,
 against the end-point line. The table gives the worst of 30 mismatch samples at each corner (static bench, CI
-run on commit 7c7ea77, extracted core).
+run on commit ffa924c, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ run.
 
 The carrier bench holds full code for three samples and code 0 for two. Output power is the fundamental of
 outp − outn across the corner's load pair, and leakage is the code-0 fundamental against the full-code one. The
-table gives the figures at each corner (carrier bench, CI run on commit 7c7ea77, extracted core).
+table gives the figures at each corner (carrier bench, CI run on commit ffa924c, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ The staircase bench steps the code from 8 to 255 in 16 steps, one 16-cycle sampl
 LO cycles of each sample. AM-PM is the largest phase of a step against code 255, and the amplitude error is the
 largest distance of a step from the line through zero and code 255. After the staircase the bench enters code
 128 from 255 and from a settled 0, and full code from 0, and these count in the amplitude error too. The table
-gives them at each corner (staircase bench, CI run on commit 7c7ea77, extracted core).
+gives them at each corner (staircase bench, CI run on commit ffa924c, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +273,8 @@ model of section 8 is static and carries none of it.
 
 model/sokmix_model.sv gives the output phasor of every code as
 
+::
+
    out = L + C(|S|) · S,   C(x) = 1 + c1 · x + c2 · x²,   x = |S| / |S_full|
 
 where L is the code-0 phasor, S is the sum of the phasors of the on cells and S_full that of all 19 switching
@@ -281,12 +283,14 @@ before it (section 7 shows the memory of the transistors).
 
 The model bench fits the parameters at each corner from the extracted core. One transient of 210 LO cycles
 holds code 0, each cell alone and ten codes, each for 7 cycles, and reads the fundamental over the last 2
-cycles of each. Each cell's phasor is its run alone less the code-0 run. The compression is fitted from codes
+cycles of each. Each cell's phasor is its run alone less the code-0 run, so the leakage is counted once, and
+the feedthrough of the cell's own switch gates, which changes as the cell turns on, stays in its phasor. The
+compression is fitted from codes
 32, 64, 96, 160, 192, 224 and 248, and codes 15, 127 and 240 stay out of the fit as a check. A separate
 whole-circuit run through the decoder holds code 255 for three samples, and the model's code 255 is compared
 with it. The 256-code sweep then runs in Icarus through the decoder, and the AM-AM INL (end-point) and the
 full-code error come from that run. The table gives the figures at each corner (model bench, CI run on commit
-7c7ea77, fitted from the extracted core).
+ffa924c, fitted from the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -330,10 +334,10 @@ of 1.94 LSB depends on the order of the compression fit by more than its margin 
 The decoder registers all 19 cell bits on the same rising edge, and the asynchronous reset clears them. Its
 self-checking testbench runs every code, every thermometer carry, binary-only steps and full scale to zero and
 back through the model with equal unit cells, where the expected output of each code is exact. The reset test
-fails on any unknown output. Both ran in Icarus in the CI run on commit 7c7ea77 with no failure.
+fails on any unknown output. Both ran in Icarus in the CI run on commit ffa924c with no failure.
 
 The decoder goes through the kit's OpenROAD flow at the 150 MHz sample clock. The table gives its timing after
-routing, with the slow and fast Liberty and a 5% derate (flow bench, CI run on commit 7c7ea77).
+routing, with the slow and fast Liberty and a 5% derate (flow bench, CI run on commit ffa924c).
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.py from the values of the whole CI run on commit 7c7ea77; do not edit.
+.. Written by doc/datasheet.py from the values of the whole CI run on commit ffa924c; do not edit.
 
 .. list-table::
    :header-rows: 1

@@ -431,7 +431,7 @@ The devices are renumbered in extraction, so the carrier bench reads the cascode
 vcas replica, which runs at the cascodes' current density and V_GS.
 
 1.27 Loop over cells in the carrier's control block
---------------------------------------------------
+---------------------------------------------------
 
 The first loop that finds the largest switch and cascode voltages wrote v(xdut.xcell_$cell.tail), and ngspice
 read the variable as cell.tail, so the run failed with 'no such variable'. Braces end the name:
@@ -439,7 +439,7 @@ v(xdut.xcore.tail_{$cell}). The running maxima also started at 0, which hid a ca
 stays negative; they now start at -10 V, below any real value.
 
 1.28 Bit steps in the static sweep
----------------------------------
+----------------------------------
 
 On the extracted core the nominal static sweep at slow_cold fell back to gmin stepping at 19 half steps, and
 every one was the 2, 4 or 8-unit cell turning off. The 1-unit cell never fell back, and the thermometer cells
@@ -907,3 +907,20 @@ codes within 0.12, 0.15 and 0.12 LSB in each case. The model keeps the second or
 the three. Its figure of 1.94 LSB meets the 2 LSB row by less than the spread of these fits, so the row is
 met at fast_cold only within the accuracy of the model bench. Holding each code longer would take more than
 the 256 LO cycles that a corner may use (τ near 5.6 ns is about 13 LO cycles).
+
+4.5 Length of the CI run
+------------------------
+
+The first whole CI run with the model bench (commit 7c7ea77, `make signoff` with `-j 8` on the whole
+circuit) finished every row of the specification after 53 minutes: the four staircases ran 26 to 28 minutes
+from the start, the 120 static samples filled the other cores, and the carrier and model benches ran last in
+the order of the locked rows. The planted faults started only once every row had finished, and each fault
+reran its row with a share of the cores, two of eight for three faults, so the model bench's fault ran its
+four corners two at a time. That run was stopped in its fault reruns. The whole circuit's configuration now
+runs with half as many jobs again as there are cores, and the model bench's fault is listed first.
+
+The whole CI run on commit ffa924c then took 76 minutes. The rows finished after 55 minutes, because the
+staircases, sharing the cores with more jobs, took 48 minutes of wall time instead of 26 to 28. The fault
+reruns, with four cores each, took 21 minutes instead of the 40 or so that two cores each would have taken.
+The run is still over the 60 minutes allowed. The model bench and its fault rerun add about 160 CPU minutes
+to the 285 of the run before it, and the faults cannot start before the last row has finished.

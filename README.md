@@ -150,7 +150,7 @@ that charge is overlap charge, which scales with vddd, so the balance does not h
 notes 1.21).
 
 The table below gives the supply power of each block at typical and full code. It comes from a diagnostic
-copy of the carrier deck of the CI run in section 5 at typical (extracted core), run to 24 ns, in which bias_gen and lo_buffer were fed through
+copy of the carrier deck of an earlier CI run (commit 16793f6, the same carrier figures as the run of section 5) at typical (extracted core), run to 24 ns, in which bias_gen and lo_buffer were fed through
 their own 0 V probes; the drivers' share is the rest of vddd, and the bench's reference current is counted on
 vdda as the carrier bench counts it.
 
@@ -188,19 +188,21 @@ twice the gate that an inverter would need, and the LO buffer is the largest sin
 
 `.ci/run` installs what it uses, builds the decoder and the sizing tables, runs the tests, runs `signoff run`
 on each configuration in signoff/, and prints signoff/pending. signoff/pending lists every row that is not met
-yet, with its best figure, and every part of the specification that is not built yet.
+yet, with its best figure, and the design checks that are not met.
 
-The configurations run side by side: the whole circuit on every core, and the drawn core's configuration on
-one core beside it. A whole run of `.ci/run` in a fresh clone with an empty HOME and the shared folder
-beside it took 42 minutes on 8 cores (285 CPU minutes). signoff/core.toml ended SIGNOFF PASS after
-19 minutes, and signoff/sokmix.toml ended SIGNOFF OPEN after 41 minutes, with every failing row on the
-pending list. A second run of the same circuits and benches, on a later commit that changed text only,
-gave the same figures and exited 0, but took 52 minutes. The machine ran about a quarter slower in it (each
-staircase 33 to 35 minutes, the static samples 63 to 104 s on average per corner), so the aim of 45 minutes
-was met in one run and missed in the other, and it is listed in signoff/pending. The figures below are from the first run.
+The configurations run side by side: the whole circuit with half as many jobs again as there are cores, and
+the drawn core's configuration on one core beside it. A whole run of `.ci/run` on commit ffa924c, in a fresh
+clone with an empty HOME and the shared folder beside it, took 76 minutes on 8 cores and exited 0.
+signoff/core.toml ended SIGNOFF PASS, and signoff/sokmix.toml ended SIGNOFF OPEN with every failing row on
+the pending list and the four planted faults caught. The figures of sections 1 and 3 and of the datasheet
+come from that run.
 
-The four staircases start first and run 26 to 27 minutes each. The 120 static samples fill the other cores
-and took 69 s of wall time each on average (62, 73, 53 and 88 s at typical, slow_cold, slow_hot and
-fast_cold). The carrier runs started only once the last static sample had started, the order of the rows in
-the locked limits, and the planted circuit fault then reran the carrier bench at the four corners (5 minutes). The first CI run on the extracted core took 84 minutes, before the core's fingers were merged
-(design notes 2.4) and before the static bench eased its bit steps (design notes 1.28).
+That is over the aim of at most 60 minutes, and the time is listed in signoff/pending. The rows of the
+specification finished after 55 minutes. The four staircases run first and took 48 minutes of wall time each
+while sharing the cores with the 120 static samples, and the carrier and model benches run last, in the order
+of the locked rows. The model bench takes 15 to 17 CPU minutes a corner for its transient of 210
+LO cycles, with the full-code reference run of 5 minutes beside it. The planted faults start only once every
+row has finished, and the fault that moves a model figure reruns the model bench at all four corners, so the
+last 21 minutes of the run are fault reruns. The rows of an earlier run with eight jobs (commit
+7c7ea77) finished after 53 minutes, and that run was stopped in its fault reruns, which had two cores each
+(design notes 4.5).
