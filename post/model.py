@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from post.samples import LO_HZ, LO_PERIOD, bit_names, phasor, run_folder, sample_windows, Sample
+from post.samples import LO_PERIOD, Sample, bit_names, phasor, run_folder, sample_windows
 from post.linearity import end_point
 from post.spectrum import phase_difference_deg
 from post.waveform import BadData, read_table
