@@ -114,7 +114,7 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with OSDI and d_cosim | every bench |
-| Icarus Verilog 13 | the decoder in co-simulation |
+| Icarus Verilog 13 | the decoder in co-simulation, the model's 256-code sweep and the decoder's testbenches |
 | OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the decoder's place and route and its timing (`make flow`) |
 | IHP SG13G2 under `$PDK_ROOT` | devices, models and the kit's standard cells |
 | Python 3 with venv | measurement scripts, sizing tables, the layout and tests (numpy, scipy, matplotlib, pytest, gdstk) |
