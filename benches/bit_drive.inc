@@ -1,5 +1,5 @@
 * ============================================================================
-* bit_drive.inc  --  bridges and kit buffers from the code bits to the drivers
+* bit_drive.inc  --  bridges and kit buffers from code bits to drivers
 * ============================================================================
 
 * ----------------------------------------------------------------------------

@@ -1,4 +1,6 @@
+* ============================================================================
 * core_groups.sp  --  current of each steering cell switched on alone
+* ============================================================================
 
 .include ../circuits/bias_gen.sp
 .include ../circuits/load_pair.sp

@@ -8,9 +8,10 @@
 * Slices and padding
 * ----------------------------------------------------------------------------
 * Every cell is built from identical slices, each sized for 7.25 fF of switch
-* gate and wire (1.15 fF per unit of 1.2 um switch, 0.3 fF of strap per unit
-* and 5 fF of stub), so every units value sees the same fanout and delay. A pad
-* NMOS with its channel at vss holds about 1.7 fF per um over the swing.
+* gate and wire, so every units value sees the same fanout and delay. The load
+* is 1.5 fF per unit (1.15 fF of 1.2 um switch gate and 0.3 fF of strap, rounded
+* up) and 5 fF of stub. A pad NMOS with its channel at vss holds about 1.7 fF
+* per um over the swing.
 .param load_fF  = {1.5*units + 5}
 .param slices   = {ceil(load_fF/7.25)}
 .param pad_fF   = {slices*7.25 - load_fF}

@@ -2,20 +2,67 @@
 sokmix design notes
 ====================
 
-1 Failures met and their fixes
+1 Design as built
+=================
+
+The paragraphs below describe the circuit that every bench simulates, one block each, with the core drawn and
+extracted. Section 2 keeps the failures met on the way, with the circuits that were replaced.
+
+The bias generator (bias_gen) takes the 100 µA reference into four long NMOS (16 µm by 4 µm each) and
+mirrors it into a 50 µA feed and a PMOS mirror. The reference, the feed and the mirror are cascoded by rppd drops rather than by
+second diode stacks, because the kit's PMOS needs about 0.7 V of V_SG at slow_cold. The mirror feeds two
+diode branches. vbn comes from 20 array units under a cascode of array density (0.4 mA, g_m 4.2 to 6.6 mS
+over the ss corners), and vcas from a replica diode of five cascode copies (0.1 mA) over a PTAT device and an
+rppd drop, which holds the array drain about 55 mV above the unit's V_DSAT and lets it rise toward hot. Each
+line carries 10 pF of MIM.
+
+The LO buffer (lo_buffer) passes each phase through three inverting stages at fanouts near 3.5, 3.5 and 3.
+Cross-coupled inverters align the two chains on the first two stages only, because a latch at the output
+fights every edge. The output stage (28 µm NMOS, 56 µm PMOS) drives the LO pins of the 20 drivers and about
+50 fF of estimated wire on each phase.
+
+The driver (cell_driver) is one gated stage per phase, gp = NOR(lo_n, bit_n) and gn = NOR(lo_p, bit_n), with
+the LO itself as the gated input, so the LO load is the same at every code without dummy chains. The LO PMOS
+sits next to vddd and the bit PMOS next to the output. A 0.3 µm NMOS capacitor on the opposite LO phase
+cancels the overlap kick of the LO NMOS on the gate of an off cell. Every driver is built from identical
+slices, each sized for 7.25 fF of switch gate and wire, and its gate nets are padded to whole slices, so
+every cell size sees the same delay. The gates cross near 50% of vddd, with 20 to 80% edges of about 66 and
+59 ps at typical and 105 and 96 ps at slow_hot.
+
+The core (core) holds 256 unit NMOS sources of 10 µm by 1.2 µm, 20 µA each, in a 16 × 16 common-centroid
+array with a ring of dummies, and for each of the 20 cells a cascode (8 µm by 0.2 µm per unit) under an NMOS
+switch pair (1.2 µm by 0.13 µm per unit and side). layout/core.py draws it (section 3), and every bench
+simulates it as extracted.
+
+The charge compensation (charge_comp) lets whole cells switch off. An off cell carries no current, so its
+units and cascode sit in triode, and turning it on returns their channel charge onto vbn and vcas. Each
+switching cell drives, from its inverted bit, NMOS channels of 0.24 of its unit area on vbn and 0.414 of its
+cascode area on vcas, which form as the cell turns on and take up about the same charge. Their inverter has
+0.3 µm gates, so the channels form while the cell's own charge comes out. About 46% of the compensating
+charge is overlap charge that scales with vddd, so the balance does not hold over the corners (section 2.21).
+
+The loads (load_pair) are two rppd resistors of 50 Ω, 20 µm by 3.58 µm, from vdda to outp and outn. The top
+(sokmix) joins the blocks with 51 pF of MIM on each supply, which puts the resonance with 0.2 nH of bond wire
+near 1.6 GHz, below the LO, and with estimated wire loads on the nets outside the core.
+
+The decoder (rtl/decoder.sv) registers the thermometer of the upper nibble (therm[i] is code[7:4] > i) and
+the four binary bits on the same rising edge of clk, so every cell switches together. Its asynchronous reset
+clears all 19 outputs. In the benches each output reaches its driver through a kit sg13g2_buf_2.
+
+2 Failures met and their fixes
 ==============================
 
 Each entry gives a failure met while building the circuit, its cause and the fix taken. Figures are from
 schematic runs of the block benches named, unless a run of the whole circuit is named.
 
-1.1 Switch gate drive at slow_cold
+2.1 Switch gate drive at slow_cold
 ----------------------------------
 
 With a unit switch of 0.6 µm, V_GS at 400 µA was 0.825 V at slow_cold, because the switch's source sits
 near 0.3 V and the body effect raises its threshold. The switch was widened to 1.5 µm per unit per side,
 which gives 0.722 V. The gate load grew to about 1.7 fC per unit per side at a 1.2 V swing.
 
-1.2 Headroom of the stack at slow_cold
+2.2 Headroom of the stack at slow_cold
 --------------------------------------
 
 The first cut left the cascode 13 mV out of saturation at slow_cold, because the unit's V_DSAT (0.163 V) and
@@ -25,7 +72,7 @@ vcas now comes from a replica diode over an rppd drop that places the array drai
 about 55 mV. At slow_hot the unit keeps only 1 mV over V_DSAT + 50 mV while the cascode keeps 52 mV. Both
 margins cannot be met there with the switch at its width limit, and this stays open.
 
-1.3 Bias mirror gain error
+2.3 Bias mirror gain error
 --------------------------
 
 The first cut's full-scale current was 9% low at slow_cold after a mirror ratio had been trimmed at typical.
@@ -34,7 +81,7 @@ mirrors are now cascoded by resistor drops, with 4 µm reference devices, and no
 of +2.9% at typical and +4.7% at fast_cold remains from millivolt-level V_DS differences in the feed, the
 PMOS mirror and the vbn replica.
 
-1.4 Bias memory of code steps
+2.4 Bias memory of code steps
 -----------------------------
 
 An off cell leaves its units in triode and its cascode in deep triode. Turning cells on returned their
@@ -49,40 +96,44 @@ of the block bench fell to at most 1.5 LSB at typical, slow_cold and fast_cold. 
 compensating charge is overlap charge, which scales with vddd, so the balance does not track exactly over
 the corners.
 
-1.5 Driver skew at slow_hot
+2.5 Driver skew at slow_hot
 ---------------------------
 
 A NAND and inverter driver whose slow fall came from one weak PMOS let the fall run past half an LO period
 at slow_hot, where the PMOS is weakest, so gp never finished falling. A four-stage driver, in which a rising
 gate passed only strong devices and a falling gate only weak ones, was tried next. It still left the gates
-short of the rails at the ss corners (section 1.14). The driver is now a NAND and one inverter per chain, with
-no device narrower than 0.5 µm, and only the inverter's pull-down is weakened to lift the crossing (1.17, 1.18).
+short of the rails at the ss corners (section 2.14). The driver then became a NAND and one inverter per chain,
+with no device narrower than 0.5 µm and only the inverter's pull-down weakened to lift the crossing (2.17,
+2.18). The single gated stage of section 2.23 replaced it.
 
-1.6 Driver delay against cell size
+2.6 Driver delay against cell size
 ----------------------------------
 
 Driver widths scaled directly with the units made the 1-unit cell 7 ps late with a crossing at 79%, because
-devices under 0.2 µm suffer narrow-width effects and the fixed wire load does not scale. Each driver is now
-built from identical slices, each sized for 7.1 fF of switch gate and wire, and each gate net is padded to a
-whole number of slices. The spread of the delay over the cell sizes is below 1 ps.
+devices under 0.2 µm suffer narrow-width effects and the fixed wire load does not scale. Each driver was then
+built from identical slices, each sized for 7.1 fF of switch gate and wire, and each gate net was padded to a
+whole number of slices, which brought the spread of the delay over the cell sizes below 1 ps. The
+single-stage driver of section 2.23 keeps the slices, sized for 7.25 fF.
 
-1.7 Dummy load of the constant-load gating
+2.7 Dummy load of the constant-load gating
 ------------------------------------------
 
 A dummy load sized from one switch's gate charge made the vddd current at code 0 6% lower than at full code.
-It was resized from the measured currents, which leaves 0.4% at typical.
+It was resized from the measured currents, which left 0.4% at typical. The single-stage driver of section 2.23
+needs no dummy load, because the LO itself is its gated input.
 
-1.8 Driver power
+2.8 Driver power
 ----------------
 
-The supply power at typical and full code is 23.7 mW against the row's 18 mW (carrier bench, schematic). The
+The supply power at typical and full code was 23.7 mW against the row's 18 mW (carrier bench, schematic). The
 plan assumed 0.9 pF of switch gates. By hand estimate a 0.13 µm kit gate holds about 2.5 fF per µm of width, of which
 the oxide alone gives 2.0, so the drivers' own gates and the LO pins (about 0.5 pF on each LO phase, live and
-dummy chains together) weigh as much as the switch gates they drive. vddd supplies about 14.5 mW and vdda
-about 9.2 mW, of which 7.65 mW is the array's full-scale current. The four-stage driver that
-came before drew 24.8 mW in all. The row stays open.
+dummy chains together) weighed as much as the switch gates they drove. vddd supplied about 14.5 mW and vdda
+about 9.2 mW, of which 7.65 mW was the array's full-scale current. The four-stage driver that came before
+drew 24.8 mW in all. The row was met once the unit current fell to 20 µA and the single-stage driver of
+section 2.23 replaced the two-stage one (17.79 mW, CI run on commit ffa924c, extracted core).
 
-1.9 Simulation time of the static bench
+2.9 Simulation time of the static bench
 ---------------------------------------
 
 256 separate operating points took about 6.6 s each, so one sample took half an hour. The bench now runs one
@@ -103,8 +154,9 @@ Sub-stepped bits, a larger itl2, node damping, KLU, other gmin-stepping settings
 a supply ramp between codes and a transmission-gate driver were tried and did not help. Antenna diodes on the
 switch gates helped little.
 
-The driver is now a NAND and one inverter with the LO at the bottom of the NAND stack, whose middle node is
-grounded while the LO is held high, and a step at typical takes 27 iterations instead of 42. With this driver,
+The driver was then changed to a NAND and one inverter with the LO at the bottom of the NAND stack, whose
+middle node is grounded while the LO is held high, and a step at typical took 27 iterations instead of 42
+(the single-stage driver of section 2.23 later replaced it). With this driver,
 a 10 MΩ shunt on every node instead of 1 GΩ brought a nominal sample, with 7 other runs on the machine, from
 109, 861, 412 and 250 s (typical, slow_cold, slow_hot, fast_cold) to 92, 317, 212 and 223 s. Skipping the
 direct first try of each fallback (noopiter) saved a further 20% in a 64-code sweep at slow_cold. The shunt
@@ -115,13 +167,13 @@ sample 24 and slow_cold sample 28) reached one operating point only through ngsp
 which signoff notes because a node may be left unsettled there. Their figures lie inside the spread of the
 other samples; the points concerned were not inspected.
 
-1.10 Transient solver
+2.10 Transient solver
 ---------------------
 
 In the whole-circuit transient the default sparse solver spent 60% of the run factoring a matrix of 4,657
 equations. KLU factors it about forty times faster.
 
-1.11 Supply current at the LO rate
+2.11 Supply current at the LO rate
 ----------------------------------
 
 The LO-path bench showed vddd swinging from 1.150 to 1.228 V at full code behind the bench's 0.5 Ω and
@@ -134,21 +186,21 @@ ideal square wave of the DC current. A block deck of one steering cell of 256 un
 current source with 0.5 pF and driven by 30 ps gate edges into the load pair, shows the same swing (0.67 to
 1.27 V at outp) with three solver settings, so it is not a solver artefact. The cause, most likely charge
 moved through the switches from the tail and source nodes at each crossing, was not isolated then; section
-1.20 isolates it.
+2.20 isolates it.
 
-1.12 Decoder in Icarus
+2.12 Decoder in Icarus
 ----------------------
 
 Icarus rejected a constant part-select of code inside always_comb. The thermometer is built with generate
 loops of continuous assignments.
 
-1.13 Kit selection in scripts
+2.13 Kit selection in scripts
 -----------------------------
 
 The machine's default kit variable names another kit, so a shell without PDK set loaded no models. The
 Makefile and the sizing scripts set PDK themselves.
 
-1.14 Switch gates at the slow corners
+2.14 Switch gates at the slow corners
 -------------------------------------
 
 In the whole-circuit carrier runs of the four-stage driver at slow_cold and slow_hot the switch gates fell
@@ -159,7 +211,7 @@ the output stage ran at a fanout near 7. The LO buffer now has three inverting s
 near 3.5, 3.5 and 3, with the cross-coupling only on the first two. In the whole circuit lo_p swings fully at
 every corner, and the switch gates fall to 2% of vddd at slow_cold and 4% at slow_hot.
 
-1.15 Early event of the code source
+2.15 Early event of the code source
 -----------------------------------
 
 A reset release at 40 ps was dropped by ngspice's d_source, whose outputs then held their first values for the
@@ -167,7 +219,7 @@ whole run, so every code read 0. The clock's first edge now comes one LO cycle l
 0.3 ns. The post scripts read each sample's code back from the decoder's outputs, so such a run fails instead
 of giving a figure.
 
-1.16 Overlapping LO phases
+2.16 Overlapping LO phases
 --------------------------
 
 A LO buffer with cross-coupled NANDs, in which each phase could fall only after the other had risen, was tried
@@ -175,28 +227,28 @@ as a way to lift the gate crossing with symmetric drivers. The overlap equals th
 two NANDs and their loads took about 85 ps at typical, so each phase stayed low for only 125 ps of its 208 ps
 half period. At typical lo_p no longer reached 0.18 V, and at ss it stopped switching. The idea was dropped.
 
-1.17 Narrow PMOS at the ss corners
+2.17 Narrow PMOS at the ss corners
 ----------------------------------
 
 A two-stage driver with 0.3 µm pull-up PMOS in its NAND held the switch gates above 0.88 V at ss, because
 the kit's PMOS of that width has almost no drive there. With 0.4 µm they fell only to 0.5 V and with 0.5 µm
-to 0.24 V. All devices of the driver are now 0.5 µm wide or more, and the NAND is symmetric. The skew comes
-from the inverter's pull-down alone.
+to 0.24 V. All devices of that driver were then made 0.5 µm wide or more, with a symmetric NAND, so the skew
+came from the inverter's pull-down alone. The single-stage driver of section 2.23 replaced it.
 
-1.18 Gate crossing against the amplitude error
+2.18 Gate crossing against the amplitude error
 ----------------------------------------------
 
 The plan asks for a switch-gate crossing of 85% or more, so that the tail does not dip at the crossing. With
 the two-stage driver a weaker pull-down in the inverter lifts the crossing, but the staircase's amplitude
 error at the ss corners rose with it. Against a 1.4 µm pull-up, pull-downs of 0.45, 0.5 and 0.6 µm gave
 2.32, 2.15 and 1.89 LSB at slow_hot and 1.80, 1.63 and 1.36 LSB at slow_cold (staircase bench). The
-carrier bench gives a lowest crossing at slow_hot of 77% with 0.5 µm and 71% with 0.6 µm. The 0.6 µm
-pull-down is used, which meets the row at every corner with 0.11 LSB to spare at slow_hot. Its cascode margin
-at slow_hot is -41 mV, so the tail dips at each crossing, and that check stays open. Why the higher crossing
-costs linearity at the ss corners was not isolated.
+carrier bench gave a lowest crossing at slow_hot of 77% with 0.5 µm and 71% with 0.6 µm. The 0.6 µm
+pull-down was kept, which met the row at every corner with 0.11 LSB to spare at slow_hot. Its cascode margin
+at slow_hot was -41 mV, so the tail dipped at each crossing. Why the higher crossing cost linearity at the ss
+corners was not isolated. The single-stage driver of section 2.23 replaced this driver.
 
 
-1.19 First DRC of the drawn array
+2.19 First DRC of the drawn array
 ---------------------------------
 
 The first DRC run of the drawn array found 32 Metal2 shapes under the kit's minimum area of 0.144 µm² (M2.d)
@@ -204,7 +256,7 @@ and 20 Via2 cuts without a Metal2 endcap (V2.c1). The short shapes were the drai
 track lies over their own drain, and the missing endcaps were at the top ends of the group buses. Every stub
 is now at least 0.5 µm long, and every Metal2 end runs 0.065 µm past its Via2.
 
-1.20 Output above the ideal square wave
+2.20 Output above the ideal square wave
 ---------------------------------------
 
 The full-code Pout lies above that of an ideal square wave of the DC current (at typical, -1.15 dBm against
@@ -221,7 +273,7 @@ of the output node (gate-drain overlap of the switches, junctions, the next stag
 set the phase. The model must take each cell's fundamental from simulation, because the DC current alone
 underestimates it.
 
-1.21 Bias memory at 20 µA units
+2.21 Bias memory at 20 µA units
 -------------------------------
 
 The bias memory in LSB grew with the move to 20 µA units, because the channel charge that a cell returns to
@@ -249,12 +301,12 @@ Its findings:
   whole charge as channel charge, over-compensated at every corner (-2.4 LSB at typical, -7.4 LSB at
   fast_cold).
 
-The compensation of section 1.4 is kept as it was. With the single-stage driver of section 1.23 the staircase at
+The compensation of section 2.4 is kept as it was. With the single-stage driver of section 2.23 the staircase at
 slow_hot (extracted core) read code 128 entered from 0 and from 255 at +0.25 and -0.40 LSB from the rising
 staircase's value there, and full code entered from 0 at +0.28 LSB. The larger part of its 2.46 LSB is now the
-bow of the rising staircase (section 1 of the README).
+bow of the rising staircase (R14 of the design review).
 
-1.22 Fallbacks of the static sweep
+2.22 Fallbacks of the static sweep
 ----------------------------------
 
 A fallback to gmin stepping costs far more than its share of the sweep, because ngspice's dynamic gmin
@@ -273,7 +325,7 @@ single-stage driver at 25 µA the sweep had no fallback at any corner, and a sam
 and at slow_hot it was slower. In the whole CI run on the extracted core the samples took 95 to 262 s of wall time on
 average per corner, on a machine that also ran the four staircases, and at slow_cold some codes still fell back
 to gmin stepping (one sample took 19 minutes). The cause lay in the bit steps, not in the extracted core
-(section 1.28).
+(section 2.28).
 
 The two samples of the first whole CI run that reached an operating point only through ngspice's transient
 fallback were rerun on the circuit of that run. Typical sample 24 fell back at code 116 (the 8-unit cell
@@ -286,7 +338,7 @@ time constant near 7 ns), a slower transient with smooth bits ('timestep too sma
 point per code (each restarts with gmin stepping), reltol of 1e-3, diode clamps on outp, and weaker or
 stronger ties (0.1 S left 10 fallbacks in 128 codes, 10 S was worse).
 
-1.23 Single-stage driver
+2.23 Single-stage driver
 ------------------------
 
 The two-stage driver with its dummy chains drew about 11.8 mA from vddd at typical and full code. It was
@@ -319,7 +371,7 @@ NOR that is used. Dropping only the dummy chains' second stages from the previou
 full code (20.94 against 21.02 mW, carrier at typical, extracted core), because the dummy chains are idle
 while every bit is high.
 
-1.24 LO duty and supply margin
+2.24 LO duty and supply margin
 ------------------------------
 
 The bench's LO has a duty parameter, lo_duty, the share of the period that lo_p is high, with lo_in_n the
@@ -357,7 +409,7 @@ widened, at slow_hot unless named. They fail, and the design notes them as open 
      - 117 / 108 ps
 
 The same probes were run again on the present core, with fingers of two and four units (carrier bench,
-extracted core). At slow_hot the 50% run of the CI run in the README gave -0.84 dBm, 45% duty -2.28 dBm
+extracted core). At slow_hot the 50% run of the CI run on commit 16793f6 gave -0.84 dBm, 45% duty -2.28 dBm
 (-1.43 dB, gates 0.7 / 75.6%) and 55% duty -2.29 dBm (-1.44 dB, gates 35.5 / 99.9%). At slow_cold with vddd
 at 1.02 V Pout was -0.42 dBm, with the gates at 18.1 / 89.2% and edges of 124 / 115 ps. Every case still
 fails.
@@ -369,7 +421,7 @@ three times the 0.5 dB allowed. A driver with 60 ps edges at slow_hot passed the
 driver, 25 µA units, schematic) moved AM-PM from 4.01 to 0.67° and the amplitude error from 3.40 to
 6.99 LSB.
 
-1.25 Crossed corners
+2.25 Crossed corners
 --------------------
 
 The carrier bench, which holds every block of the IP, ran once outside CI at the crossings that the
@@ -421,7 +473,7 @@ No block stopped working and no row of the carrier bench was missed at a crossin
 applies at typical only. The tail margin is negative wherever vddd is 1.08 V, as at the locked ss corners,
 which signoff/pending lists. The staircase and static benches were not run at the crossings.
 
-1.26 Probes inside the drawn core
+2.26 Probes inside the drawn core
 ---------------------------------
 
 Magic flattens the core, so a net inside a steering cell subcircuit, xcell_t1/tail, comes back as
@@ -430,7 +482,7 @@ switches directly, with tail nets named tail_t1 to tail_d1 in the schematic and 
 The devices are renumbered in extraction, so the carrier bench reads the cascode's V_DSAT from bias_gen's
 vcas replica, which runs at the cascodes' current density and V_GS.
 
-1.27 Loop over cells in the carrier's control block
+2.27 Loop over cells in the carrier's control block
 ---------------------------------------------------
 
 The first loop that finds the largest switch and cascode voltages wrote v(xdut.xcell_$cell.tail), and ngspice
@@ -438,7 +490,7 @@ read the variable as cell.tail, so the run failed with 'no such variable'. Brace
 v(xdut.xcore.tail_{$cell}). The running maxima also started at 0, which hid a cascode drain-gate voltage that
 stays negative; they now start at -10 V, below any real value.
 
-1.28 Bit steps in the static sweep
+2.28 Bit steps in the static sweep
 ----------------------------------
 
 On the extracted core the nominal static sweep at slow_cold fell back to gmin stepping at 19 half steps, and
@@ -453,7 +505,7 @@ in a single solve, and the kit's PSP has no voltage limiting, so bit_n and then 
 rails. The iterates themselves were not inspected.
 
 The bench now stops every bit that changes a quarter of the way short of its new level at the half step, and
-sets it to 0 or vddd at the whole step, where the level is read. The outp tie of section 1.22 stays. The
+sets it to 0 or vddd at the whole step, where the level is read. The outp tie of section 2.22 stays. The
 post script still decodes only the whole steps and refuses a bit between levels. The level was found by trial and is not a threshold. Falling bits alone at 0.4 of vddd cleared
 the nominal slow_cold run but failed at every turn-off of the 2-unit cell in one sample, and rising bits
 stepped in full still fell back at fast_cold.
@@ -573,15 +625,15 @@ fallback (0.15 to 0.35 s each against 0.04 s for a whole step at fast_cold). Two
 form that eased falling bits alone. KLU gave no gain there (fast_cold nominal 102.8 s against 88.1 s, two
 fallbacks each), and removing the outp tie gave 31 fallbacks and 244 s at fast_cold, so the tie stays.
 
-With this bench the 120 samples of the whole CI run in the README took 69 s of wall time on average, eight
+With this bench the 120 samples of the whole CI run on commit 16793f6 took 69 s of wall time on average, eight
 at a time on 8 cores, and the 300 samples of `make static300` at slow_cold took 77 CPU seconds each on
 average (383 CPU minutes in all). The aim of 60 s a sample is still missed at slow_cold and fast_cold, but
 the whole CI run meets its time.
 
-1.29 Cascode headroom at slow_hot
+2.29 Cascode headroom at slow_hot
 ---------------------------------
 
-The carrier run at slow_hot of the CI run in the README was read over four LO cycles at full code. The
+The carrier run at slow_hot of the CI run on commit 16793f6 was read over four LO cycles at full code. The
 switch gates of t1 swing from 0.04 to 1.03 V (4 to 95% of vddd) and cross at 50 and 54%. outp swings from
 0.67 to 1.13 V and vbn sits at 0.341 V. The margin of the t1 cascode never rises above +7 mV and falls to
 -106 mV about 30 ps after every crossing, so at this corner the cascode sits at the edge of saturation for
@@ -589,7 +641,7 @@ the whole cycle and leaves it at each crossing. This is the headroom that the ri
 codes, where outp swings lowest, and it is the likely cause of the 1.95 LSB bow there (R14). It was read,
 not isolated by a run with ideal sources, and it stays open with tail_margin in signoff/pending.
 
-1.30 Decoder benches in Icarus
+2.30 Decoder benches in Icarus
 ------------------------------
 
 The first compile of the self-checking bench stopped with "sorry: unpacked array parameters are not supported
@@ -600,16 +652,16 @@ A reset driven low by the declaration's initial value (``logic rst_n = 1'b0``) m
 Icarus, and in a test without a clock the decoder's outputs were still X at 1 ns. Both benches drive rst_n
 low from an initial block at time 0.
 
-2 Drawn core
+3 Drawn core
 ============
 
 layout/core.py draws the core, which holds the 256 unit sources and the cascodes and switch pairs of the 20
 steering cells, with gdstk on the kit's own layer numbers. Its schematic is circuits/core.sp, which
-instantiates source_array and holds the cascodes and switches (section 1.26). signoff/core.toml checks it with the kit's KLayout DRC deck,
+instantiates source_array and holds the cascodes and switches (section 2.26). signoff/core.toml checks it with the kit's KLayout DRC deck,
 Magic extraction and netgen LVS, and simulates the extracted netlist (capacitance only) in its one bench.
 The core measures 217.4 µm by 119.2 µm (25,914 µm²).
 
-2.1 Floorplan
+3.1 Floorplan
 -------------
 
 The table gives the place of each part in the coordinates of the GDS, in µm, with the first unit of the
@@ -668,7 +720,7 @@ the array whichever edge its bus is at. The group drains were not matched in len
 group node at a fixed voltage through the LO cycle, so the node's capacitance acts mainly at code steps,
 where the group current charges it by about 0.2 V in under 0.4 ns.
 
-2.2 Output bus and vss return
+3.2 Output bus and vss return
 -----------------------------
 
 Each output carries up to the full-scale current of 5.1 mA (255 units of the 20 µA that bias_gen sets)
@@ -726,12 +778,12 @@ along the line.
 
 outp sits 0.54 µm below vcas and 0.6 µm above outn. A first try with 2.9 µm lines 0.25 µm apart gave 214 fF
 on outp and 182 fF on outn, with 75 fF between them, so the lines were narrowed and spread. The extracted
-wiring capacitance of each output is given in section 2.3.
+wiring capacitance of each output is given in section 3.3.
 
-2.3 Results
+3.3 Results
 -----------
 
-The checks below come from the whole CI run in the README, on the layout of fingers of two and four units,
+The checks below come from the whole CI run on commit 16793f6, on the layout of fingers of two and four units,
 where ``signoff run -j 1 signoff/core.toml`` ended SIGNOFF PASS. The
 group-current error is taken on the extracted layout, with bias_gen and load_pair as schematics. Its bench
 (benches/core_groups.sp) switches each of the 19 switching cells on alone with its gp at vddd through 100 Ω,
@@ -795,7 +847,7 @@ table gives it per class of net, each figure the sum of the net's capacitance to
      - 223, 130, 126, 67 and 73 fF
      -
 
-2.4 Simulation time of the extracted core
+3.4 Simulation time of the extracted core
 -----------------------------------------
 
 Every finger that Magic extracts is a device that ngspice evaluates at each iteration, and a device with ng
@@ -839,22 +891,22 @@ The transient's settings were tried on the same staircase. A largest step of 8 p
 of the run but moved the AM-PM by 0.15° (3.85°), and 12 ps saved nothing. On the first 24 ns of the
 staircase an abstol of 1e-10 A with a vntol of 10 µV saved 4%, a trtol of 14 saved 2%, and both with a
 chgtol of 1e-15 C cost 39% more. The staircase keeps its 4 ps step and ngspice's default abstol, vntol,
-trtol and chgtol. In the whole CI run of the README, on this core, each staircase took 26 to 27 minutes.
+trtol and chgtol. In the whole CI run on commit 16793f6, on this core, each staircase took 26 to 27 minutes.
 
-3 Decoder flow
+4 Decoder flow
 ==============
 
-3.1 Die of the decoder
+4.1 Die of the decoder
 ----------------------
 
 A first die of 85 µm with a 50 µm core stopped the flow in pdngen (PDN-0185), because the platform's grid
 places its first TopMetal1 strap 13.6 µm into the core and needs about 54 µm of core width. The die is now
 95 µm with a 60 µm core, which leaves the 76 cells at 42% of the core area (`python3 flow/flow.py`).
 
-4 Model bench
+5 Model bench
 =============
 
-4.1 Settling of the cell segments
+5.1 Settling of the cell segments
 ---------------------------------
 
 The first cut of the model bench held each segment of its cells run for 8 LO cycles and read the last 4. At
@@ -870,7 +922,7 @@ last 2 gave 0.30 LSB of INL and 0.14 LSB at the check codes, and segments of 6 g
 The bench now holds 7 cycles a segment and reads the last 2, so its transient is 210 LO cycles instead of 242.
 The cells run took 15.3 CPU minutes at 242 cycles, and the full-code reference run 4.5 CPU minutes.
 
-4.2 Case of the co-simulation path
+5.2 Case of the co-simulation path
 ----------------------------------
 
 ngspice lowers the case of the d_cosim path, so a project folder with a capital letter in its path leaves the
@@ -879,7 +931,7 @@ a worktree named with a capital the reference run read code 0 where it expected 
 that. The bench now also stops on the warning itself. The project must be checked out under a path in lower
 case.
 
-4.3 Planted fault that moves a model figure
+5.3 Planted fault that moves a model figure
 -------------------------------------------
 
 The first candidate was the cascode of bias_gen's vbn diode branch at half width (xcasb at 4 µm). The model
@@ -891,7 +943,7 @@ compression, so the model follows it. The planted fault is now a swapped pair of
 AM-AM INL of 5.52 LSB with it (1.24 LSB clean) and a full-code error of 0.010 dB. It is caught by amam_inl, and
 model_agreement does not move either.
 
-4.4 Bias memory in the model's codes
+5.4 Bias memory in the model's codes
 ------------------------------------
 
 The compression is fitted from codes that the cells run enters in rising steps of about 32 units, each held
@@ -908,7 +960,7 @@ the three. Its figure of 1.94 LSB meets the 2 LSB row by less than the spread of
 met at fast_cold only within the accuracy of the model bench. Holding each code longer would take more than
 the 256 LO cycles that a corner may use (τ near 5.6 ns is about 13 LO cycles).
 
-4.5 Length of the CI run
+5.5 Length of the CI run
 ------------------------
 
 The first whole CI run with the model bench (commit 7c7ea77, `make signoff` with `-j 8` on the whole

@@ -63,7 +63,7 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - medium
      - The fit leaves out code 255, and the model's code 255 is compared with a separate whole-circuit run
        through the decoder. A static circuit fault is fitted into the cell phasors, so a cascode at half
-       width in bias_gen did not move the row (design notes 4.3), and the planted circuit fault moves
+       width in bias_gen did not move the row (design notes 5.3), and the planted circuit fault moves
        amam_inl instead.
      - model bench, full_code_error_db (0.015 to 0.032 dB at the four corners, model bench runs on the
        extracted core); planted fault binary_bits_swapped (amam_inl 5.52 LSB at slow_hot)
@@ -78,7 +78,7 @@ below gives each finding with its failing case, severity, the fix taken, and the
    * - R9
      - Twenty cell-alone runs cost about 17.5 minutes a corner.
      - low
-     - One model transient of 210 LO cycles per corner (segments of 7 cycles, design notes 4.1), and the
+     - One model transient of 210 LO cycles per corner (segments of 7 cycles, design notes 5.1), and the
        full-code reference run beside it.
      - timed CI run (README, section 5)
    * - R10
@@ -117,7 +117,7 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - The staircase adds full code entered from 0 and code 8 entered from full code, so the largest steps
        count in amam_error_lsb at every corner. A diagnostic deck found the overlap share to be 46% of the
        compensating charge. Three changes of the compensation and the vbn branch did not track over the
-       corners and were dropped (design notes 1.21). Full code entered from 0 reads -3.70 LSB at fast_cold
+       corners and were dropped (design notes 2.21). Full code entered from 0 reads -3.70 LSB at fast_cold
        and code 128 entered from 0 +2.34 LSB at slow_hot (extracted core); the function row is listed as
        pending.
      - staircase bench, amam_error_lsb and its step table
@@ -138,14 +138,14 @@ below gives each finding with its failing case, severity, the fix taken, and the
        at 1.02 V, and Pout moves by 1.43 and 1.44 dB at 45% and 55% duty against the 0.5 dB allowed
        (listed as pending).
      - carrier bench with --at lo_duty=0.45,0.55 at slow_hot and --at vddd=1.02 at slow_cold (design notes
-       1.24)
+       2.24)
    * - R16
      - Pout at typical lay 1.5 dB above an ideal square wave of the DC current, and outp swung above vdda,
        with no cause on record; the model must carry it.
      - low
      - Explained by a run: the switches' channel current itself carries a fundamental 1.7 dB above the
        square wave, because the tail node holds back current at each crossing and releases it into the
-       switch that has just turned on (design notes 1.20). The carrier bench prints the largest drain-gate
+       switch that has just turned on (design notes 2.20). The carrier bench prints the largest drain-gate
        and drain-source voltage of any switch and cascode, held against the 1.65 V of the kit's process
        specification (section 2.1).
      - carrier bench, switch_vdg_max_v and switch_vds_max_v at fast_cold
@@ -153,10 +153,10 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - A static sample took 1.5 to 5 CPU minutes, most of it in gmin-stepping fallbacks, and the whole CI
        run took 82 minutes.
      - medium
-     - The DC sweep runs in half steps with outp tied to vdda at each half step (design notes 1.22), and each
-       bit that changes stops a quarter short of its new level at the half step (design notes 1.28). The
+     - The DC sweep runs in half steps with outp tied to vdda at each half step (design notes 2.22), and each
+       bit that changes stops a quarter short of its new level at the half step (design notes 2.28). The
        core's cascodes and switches are drawn in fingers of two and four units, which halved the extracted
-       devices (design notes 2.4). A static sample took 69 s of wall time on average in CI, and the whole
+       devices (design notes 3.4). A static sample took 69 s of wall time on average in CI, and the whole
        CI run took 42 minutes, inside the aim of 45, and 52 minutes in a second run on a slower machine
        state (listed as pending).
      - a timed CI run
@@ -165,5 +165,5 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - medium
      - The carrier bench ran once at five crossings (ff hot at 1.08 V, the passives against the
        transistors, vdda and vddd crossed). No block stopped working and no row was missed (design notes
-       1.25).
+       2.25).
      - carrier bench at the crossings, outside CI
