@@ -69,11 +69,10 @@ doc/core_layout.png: $(BUILD)/layout/core.gds layout/picture.py
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
 # ----------------------------------------------------------------------------
+# The four benches run side by side, one job each, and the staircase sets the length.
 typical: setup rtl layout
-	signoff sim signoff/sokmix.toml static --corner typical --samples 0
-	signoff sim signoff/sokmix.toml carrier --corner typical
-	signoff sim signoff/sokmix.toml staircase --corner typical
-	signoff sim signoff/sokmix.toml model --corner typical
+	signoff sim -j 4 --out $(BUILD)/typical signoff/sokmix.toml staircase carrier static model --corner typical --samples 0; \
+	status=$$?; $(PYTHON) -m post.typical $(BUILD)/typical || status=1; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -17,15 +18,17 @@ def read_table(path, names):
     path = Path(path)
     if not path.is_file():
         raise BadData(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    with open(path) as table:
+        header = table.readline().lower().split()
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", UserWarning)
+                data = np.loadtxt(table, ndmin=2)
+        except ValueError as error:
+            raise BadData(f"{path}: a row is not numbers, or not as many as the header's {len(header)} ({error})") from None
+    if data.shape[0] < 2:
         raise BadData(f"{path}: fewer than two rows of data")
-    header, rows = [name.lower() for name in lines[0]], lines[1:]
-    try:
-        data = np.array([[float(word) for word in row] for row in rows])
-    except ValueError as error:
-        raise BadData(f"{path}: a row is not numbers ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
+    if data.shape[1] != len(header):
         raise BadData(f"{path}: rows do not match the header's {len(header)} columns")
     if not np.all(np.isfinite(data)):
         raise BadData(f"{path}: a value is not finite")

@@ -11,7 +11,7 @@ from post.waveform import BadData
 
 SUPPLY = 1.2
 SAMPLE = 16 * LO_PERIOD
-STEP = 1e-12
+STEP = 2e-12
 
 
 def bits_of(code):
