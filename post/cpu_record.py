@@ -17,9 +17,10 @@ WRITE_EVERY_S = 10.0
 COLUMNS = ["pid", "start_ticks", "command", "folder", "first_s", "last_s", "cpu_s"]
 TICK_S = 1.0 / os.sysconf("SC_CLK_TCK")
 
-# Run folders of signoff: .../signoff/CONFIG/spec/BENCH/CORNER, and .../faults/FAULT/run/spec/BENCH/CORNER
+# Run folders of signoff: .../signoff/CONFIG/spec/BENCH/CORNER[_sample_N], and the same under .../faults/FAULT/run/
 # for a fault's rerun, whose sources are a copy of the project in a /var/tmp/signoff-* folder.
-RUN_FOLDER = re.compile(r"/signoff/(?P<config>[^/]+)/(?:faults/(?P<fault>[^/]+)/run/)?spec/(?P<bench>[^/]+)/(?P<corner>[^/]+)")
+RUN_FOLDER = re.compile(r"/signoff/(?P<config>[^/]+)/(?:faults/(?P<fault>[^/]+)/run/)?spec/(?P<bench>[^/]+)/"
+                        r"(?P<corner>[^/]+?)(?:_sample_\d+)?(?:/|$)")
 FAULT_FOLDER = re.compile(r"/signoff/(?P<config>[^/]+)/faults/")
 COPY_FOLDER = "/signoff-"
 

@@ -29,10 +29,10 @@ def write_rows(path, rows):
 def known_rows():
     return [
         ("ngspice", f"{RUNS}/sokmix/spec/staircase/typical", 1010.0, 2200.0, 1200.0),
-        ("ngspice", f"{RUNS}/sokmix/spec/static/slow_cold/3", 1012.0, 1050.0, 30.0),
-        ("ngspice", f"{RUNS}/sokmix/spec/static/slow_cold/4", 1050.0, 1100.0, 50.0),
+        ("ngspice", f"{RUNS}/sokmix/spec/static/slow_cold_sample_3", 1012.0, 1050.0, 30.0),
+        ("ngspice", f"{RUNS}/sokmix/spec/static/slow_cold_sample_4", 1050.0, 1100.0, 50.0),
         ("magic", f"{RUNS}/sokmix/cells/core", 1000.0, 1005.0, 5.0),
-        ("ngspice", f"{RUNS}/core/spec/core_groups/fast_cold/1", 1020.0, 1022.0, 2.0),
+        ("ngspice", f"{RUNS}/core/spec/core_groups/fast_cold_sample_1", 1020.0, 1022.0, 2.0),
         ("ngspice", f"{RUNS}/core/faults/open_gate_strap/run/spec/core_groups/typical", 1400.0, 1410.0, 9.0),
         ("python3", "/var/tmp/signoff-x1/p", 2300.0, 2310.0, 4.0),
         ("ngspice", f"{RUNS}/sokmix/faults/binary_bits_swapped/run/spec/model/fast_cold", 2310.0, 2800.0, 400.0),
