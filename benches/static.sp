@@ -1,4 +1,6 @@
+* ============================================================================
 * static.sp  --  DC transfer with the LO held high
+* ============================================================================
 
 .include interface.inc
 
@@ -13,12 +15,9 @@ rlo_n     lo_src_n  lo_in_n  100
 * ----------------------------------------------------------------------------
 * Code bits from one swept step count
 * ----------------------------------------------------------------------------
-* A DC sweep starts each point from the last one's solution. The codes are
-* walked so that each step switches exactly one cell: the binary bits follow a
-* Gray code, reversed in every other block of 16, which costs far fewer Newton
-* iterations than binary counting. The post script reads the code back from the
-* bits. The sweep runs in half steps, and each half step already carries the
-* next code. The offsets keep floor() off the sweep's rounding.
+* Each step switches exactly one cell (binary bits in Gray order, reversed in
+* every other block of 16), since every switching cell costs Newton iterations.
+* The offsets in next() and last() keep floor() clear of the sweep's rounding.
 .func next(s)       {floor(s + 0.75)}
 .func last(s)       {floor(s + 0.25)}
 .func held(s)       {s - floor(s + 0.25) > 0.25 ? 1 : 0}
@@ -32,15 +31,9 @@ rlo_n     lo_src_n  lo_in_n  100
 .func binary1(n)    {differ(bitof(walk(n), 2), bitof(walk(n), 1))}
 .func binary0(n)    {differ(bitof(walk(n), 1), bitof(walk(n), 0))}
 
-* At each half step a bit that changes stops a quarter of the way short of
-* its new level, and it reaches that level at the whole step, where every bit
-* is at 0 or vddd and the level is read. A bit stepped in full flips the
-* driver's bit inverter with one of its devices fully off at once, and the
-* kit's PSP has no voltage limiting: at slow_cold the Newton iterates went NaN
-* at most turn-offs of the 2, 4 and 8-unit cells, at fast_cold at some
-* turn-ons, and each fell back to gmin stepping from zero. A quarter short,
-* both devices still conduct and the chain still flips. The level was found
-* by trial: 0.4 of vddd on falling bits alone still failed in one sample.
+* A changing bit stops a quarter short at the half step, since a full step can
+* throw the switching cell's nodes far past the rails and into gmin stepping.
+* Fractions from 0.15 to 0.5 fell back more often at slow_cold.
 .param ease = 0.25
 .func drive(new,old,s) {new + ease*held(s)*(old - new)}
 
@@ -68,19 +61,12 @@ bbin0     bin0     0  v = {vddd} * drive(binary0(next(v(step))), binary0(last(v(
 * ----------------------------------------------------------------------------
 * Output held at the half steps
 * ----------------------------------------------------------------------------
-* At each half step the new code is solved with outp tied to vdda through
-* 1 Ohm, and that solution starts the whole step, where the tie carries exactly
-* no current and the level is read. A cell that switches then cannot drag the
-* shared output off in Newton's first iterations, and most points that used
-* to fall back to gmin stepping now converge directly. That fallback restarts
-* the whole circuit from zero and costs ten to twenty ordinary steps.
+* outp is tied to vdda through 1 Ohm at the half steps, so that a switching cell
+* cannot drag the shared output off. The tie is open at the whole steps.
 bhold     outp      vdda  i = (v(outp) - v(vdda)) * held(v(step))
 
-* The kit's PSP model has no voltage limiting, so a step that flips a driver
-* can send its nodes far off in the first Newton iterations, and ngspice then
-* falls back to gmin stepping. A 10 MOhm shunt from every node and skipping the
-* direct first try of each fallback cut a sample's iterations by about half.
-* The shunt moves DNL and INL by about 0.01 LSB (nominal runs at four corners).
+* A 10 MOhm shunt on every node and no direct retry before gmin stepping cut
+* the iterations of a sample by about half. The shunt moves DNL and INL 0.01 LSB.
 .option reltol=1e-4 rshunt=1e7 noopiter
 
 .control
