@@ -42,20 +42,19 @@ two-point trial sweep at F0). The eight fallbacks of S1 were all turn-offs of th
 7.3 s. At F0 a turn-on of the 2, 4 or 8-unit cell took 0.37 to 0.49 s on average against 0.21 s for the
 other half steps. A sample without a fallback still took 5,193 to 7,415 iterations, or 58 to 88 s.
 
-Two things set this cost, and the bench can change neither.
+Two things set this cost.
 
-- A switching cell costs 14 to 46 iterations in two-point trial sweeps of the bench, whatever level its
-  bit stops at. In a small deck that held one driver and its charge_comp on ideal bias (slow_cold and
-  fast_cold models), a full bit step took 8 to 14 iterations, and no stop between 0.1 and 0.9 of vddd made
-  its two points cheaper than that. Newton's
-  first step from the old solution throws the inverter output volts past the rail (to -6.6 V for a rising
-  input at slow_cold, worked out from the I-V curve of a 4-unit charge_comp inverter), and the next
-  iterations creep back along the forward-biased drain junction.
-- The fallbacks come from the core. At the half step 23.5 of S1 (the 8-unit cell turning off) an ideal
-  step of that cell's switch gate into the core, from vddd to 0 or to a quarter of vddd, fell back as the
-  bench did, while the driver and charge_comp switching with the core's gate input held at vddd did not.
-  The most likely reason is that a switch turning off leaves its tail with the cascode's current and almost
-  no conductance in Newton's first step; the iterates were not inspected.
+- A switching cell costs 14 to 46 iterations in two-point trial sweeps of the bench, whatever level its bit
+  stops at. In a small deck that held one driver and its charge_comp on ideal bias (slow_cold and fast_cold
+  models), a full bit step took 8 to 14 iterations, and no stop between 0.1 and 0.9 of vddd made its two
+  points cheaper than that. Newton's first step from the old solution throws the inverter output volts past
+  the rail (to -6.6 V for a rising input at slow_cold, worked out from the I-V curve of a 4-unit charge_comp
+  inverter), and the next iterations creep back along the forward-biased drain junction.
+- The fallbacks come from the core. At the half step 23.5 of S1 (the 8-unit cell turning off) an ideal step of
+  that cell's switch gate into the core, from vddd to 0 or to a quarter of vddd, fell back as the bench did,
+  while the driver and charge_comp switching with the core's gate input held at vddd did not. The most likely
+  reason is that a switch turning off leaves its tail with the cascode's current and almost no conductance in
+  Newton's first step. The iterates were not inspected.
 
 Each attempt started from the decks of the bench of commit ffa924c and changed only what its row names. The
 table gives, in the order of the runs column, the CPU time, the Newton iterations and the fallbacks. In every
@@ -189,8 +188,13 @@ of the core (about 10 s), over 30. The table compares the worst sample with the 
 The worst DNL and INL are those of the CI run to its three decimals (slow_cold 0.351088 and 0.353399 LSB, both
 in sample 20, fast_cold 0.358915 LSB in sample 20 and 0.346073 LSB in sample 4). At slow_cold 19 of the 30
 samples fell back to gmin stepping, 105 times in all and up to 22 times in one sample. At fast_cold 5 samples
-fell back, 14 times in all. The CPU times are higher than those of the same decks in the attempts, because
-other simulations shared the machine during these runs (load average 4.5 to 6).
+fell back, 14 times in all. These CPU times include the post script and signoff's own work, and other
+simulations shared the machine during the runs (load average 4.5 to 6).
+
+Ten samples at typical and at slow_hot (`--samples 10`, extracted core) took 72.6 and 75.3 CPU seconds a
+sample on the same terms. Their worst DNL was 0.227 and 0.194 LSB and their worst INL 0.265 and 0.262 LSB,
+which are not comparable with the worst of 30 samples. Typical fell back 3 times in 2 samples, and slow_hot
+never. Over the four corners a sample took about 83 s on average.
 
 The budget of 35 s a sample is missed by more than a factor of two. Without fallbacks a sample still needs
 5,200 to 7,400 iterations, nearly all of them spent on the 255 switching cells, and the bench has no lever on
