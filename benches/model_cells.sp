@@ -1,4 +1,6 @@
-* model_cells.sp  --  code 0, each cell alone and codes for the compression fit
+* ============================================================================
+* model_cells.sp  --  cells alone and codes for the model's fit
+* ============================================================================
 
 .include interface.inc
 .include lo_running.inc

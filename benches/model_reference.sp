@@ -1,4 +1,6 @@
+* ============================================================================
 * model_reference.sp  --  full code through the decoder, the model's reference
+* ============================================================================
 
 .include interface.inc
 .include lo_running.inc

@@ -1,5 +1,5 @@
 # ============================================================================
-# model.py  --  model bench: block runs, fit and the 256-code model sweep
+# model.py  --  model bench: cell runs, fit and 256-code sweep
 # ============================================================================
 
 import csv
@@ -19,13 +19,12 @@ from post.waveform import BadData, read_table
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CELLS = [f"t{index}" for index in range(1, 16)] + ["b1", "b2", "b4", "b8"]
-CELL_UNITS = {**{f"t{index}": 16 for index in range(1, 16)}, "b1": 1, "b2": 2, "b4": 4, "b8": 8}
 CHECK_CODES = [15, 127, 240]
-WINDOW_CYCLES = 2
+READ_CYCLES = 2
 
-# Bit order of the vector file and of bit_names(): therm[14] .. therm[0], bin[3] .. bin[0]
+# Bit order of the vector file: therm[14] .. therm[0], bin[3] .. bin[0]. bit_names() runs the
+# other way, therm0 first, which is the order of CELLS.
 VECTOR_CELLS = [f"t{index}" for index in range(15, 0, -1)] + ["b8", "b4", "b2", "b1"]
-NAME_CELLS = [f"t{index}" for index in range(1, 16)] + ["b1", "b2", "b4", "b8"]
 
 
 # ----------------------------------------------------------------------------
@@ -116,12 +115,12 @@ def code_of_cells(cells):
 
 
 def segment_windows(schedule, stop):
-    """The last WINDOW_CYCLES LO cycles of each segment, ending on the LO edge before the next change."""
+    """The last READ_CYCLES LO cycles of each segment, ending on the LO edge before the next change."""
     ends = [start for start, _ in schedule[1:]] + [stop]
     windows = []
     for (start, cells), end in zip(schedule, ends):
         last = np.floor(end / LO_PERIOD + 1e-6) * LO_PERIOD
-        first = last - WINDOW_CYCLES * LO_PERIOD
+        first = last - READ_CYCLES * LO_PERIOD
         if first < start:
             raise BadData(f"the segment from {start * 1e9:.3f} ns is shorter than its window")
         windows.append((cells, first, last))
@@ -132,7 +131,7 @@ def check_bits(columns, time, supply, cells, start, stop):
     """The buffered bits must hold the segment's pattern at both ends of its window."""
     for moment in (start, stop):
         index = min(int(np.searchsorted(time, moment)), len(time) - 1)
-        for cell, name in zip(NAME_CELLS, bit_names()):
+        for cell, name in zip(CELLS, bit_names()):
             level = columns[name][index] / supply
             if 0.2 < level < 0.8 or (level > 0.5) != (cell in cells):
                 raise BadData(f"bit of {cell} is {level:.2f} of vddd at {moment * 1e9:.3f} ns")

@@ -5,9 +5,9 @@
 import numpy as np
 import pytest
 
-from post.model import (CELLS, CHECK_CODES, code_cells, code_of_cells, figures, fit, flat_deck, predict,
-                        read_schedule, read_sweep, run_model, segment_windows, write_parameters, WINDOW_CYCLES)
-from post.samples import LO_PERIOD
+from post.model import (CELLS, CHECK_CODES, check_bits, code_cells, code_of_cells, figures, fit, flat_deck,
+                        predict, read_schedule, read_sweep, run_model, segment_windows, write_parameters, READ_CYCLES)
+from post.samples import LO_PERIOD, bit_names
 from post.waveform import BadData
 
 FIT_CODES = [32, 64, 96, 160, 192, 224, 248]
@@ -103,7 +103,7 @@ def test_schedule_and_windows(tmp_path):
     assert schedule[1][0] == pytest.approx(4.282292e-9)
     windows = segment_windows(schedule, 26 * LO_PERIOD)
     for (_, first, last), end in zip(windows, (10, 18, 26)):
-        assert (first, last) == pytest.approx(((end - WINDOW_CYCLES) * LO_PERIOD, end * LO_PERIOD))
+        assert (first, last) == pytest.approx(((end - READ_CYCLES) * LO_PERIOD, end * LO_PERIOD))
 
 
 @pytest.mark.parametrize("line", ["1n 0s 1s", "2n " + " ".join(["0s"] * 18 + ["x"]), "0.5n " + " ".join(["0s"] * 19)])
@@ -114,8 +114,28 @@ def test_garbled_schedule_fails(tmp_path, line):
         read_schedule(path)
 
 
+def bit_columns(high):
+    time = np.linspace(0.0, 1e-9, 11)
+    return time, {name: np.full(len(time), 1.2 if name in high else 0.0) for name in bit_names()}
+
+
+def test_bits_follow_their_cells():
+    time, columns = bit_columns({"v(therm0)", "v(bin3)"})
+    check_bits(columns, time, 1.2, {"t1", "b8"}, 0.2e-9, 0.8e-9)
+    for cells in ({"t15", "b8"}, {"t1", "b1"}, {"t1"}):
+        with pytest.raises(BadData):
+            check_bits(columns, time, 1.2, cells, 0.2e-9, 0.8e-9)
+
+
+def test_bit_between_levels_fails():
+    time, columns = bit_columns({"v(therm0)"})
+    columns["v(therm0)"][5:] = 0.6
+    with pytest.raises(BadData):
+        check_bits(columns, time, 1.2, {"t1"}, 0.2e-9, 0.8e-9)
+
+
 def test_short_segment_fails():
-    schedule = [(0.0, frozenset()), ((WINDOW_CYCLES - 1) * LO_PERIOD + 1e-10, frozenset(["b1"]))]
+    schedule = [(0.0, frozenset()), ((READ_CYCLES - 1) * LO_PERIOD + 1e-10, frozenset(["b1"]))]
     with pytest.raises(BadData):
         segment_windows(schedule, 10 * LO_PERIOD)
 
@@ -199,6 +219,7 @@ def test_flat_deck_takes_cells_from_the_netlist(tmp_path):
     from post.model import BENCHES
     deck = flat_deck(BENCHES / "model_cells.sp", "HEADER", "NETLIST")
     lines = deck.splitlines()
+    assert lines[0].startswith("* ====")
     assert lines[1:3] == [".include HEADER", ".include NETLIST"]
     assert sum(line.lower().startswith(".include") for line in lines) == 2
     assert ".subckt sokmix" in deck and ".subckt core" not in deck and "$ROOT" not in deck
