@@ -2,6 +2,8 @@
 # test_model.py  --  model fit, sweep table and figures against known answers
 # ============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -223,3 +225,16 @@ def test_flat_deck_takes_cells_from_the_netlist(tmp_path):
     assert lines[1:3] == [".include HEADER", ".include NETLIST"]
     assert sum(line.lower().startswith(".include") for line in lines) == 2
     assert ".subckt sokmix" in deck and ".subckt core" not in deck and "$ROOT" not in deck
+
+
+def test_model_decks_share_solver_settings():
+    from post.model import BENCHES
+
+    def settings(name):
+        text = (BENCHES / f"{name}.sp").read_text()
+        return (re.findall(r"^\.option .*$", text, re.MULTILINE), re.findall(r"^set xtrtol=\S+$", text, re.MULTILINE),
+                re.findall(r"^tran 1p \S+ 0 (\S+)$", text, re.MULTILINE))
+
+    cells, reference = settings("model_cells"), settings("model_reference")
+    assert all(len(found) == 1 for found in cells)
+    assert cells == reference

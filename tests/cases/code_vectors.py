@@ -40,11 +40,15 @@ def vector_file(name, codes):
 # Model bench: code 0, each cell alone, then codes in rising order. The bits come
 # straight from d_source, so a segment need not be a whole sample. Codes 15, 127 and
 # 240 are the check of the fit, and code 255 is left out of this run.
-CELL_NAMES = [f"t{index}" for index in range(1, 16)] + ["b8", "b4", "b2", "b1"]
+# The thermometer cells keep their order and seven cycles each. A cell that takes over
+# from a neighbour of its own group of four is still settling then, and the fit at
+# fast_cold follows those readings closely.
 MODEL_ORDER = ["b1", "b2", "b4", "b8"] + [f"t{index}" for index in range(1, 16)]
 MODEL_CODES = [15, 32, 64, 96, 127, 160, 192, 224, 240, 248]
-SEGMENT_CYCLES = 7
-FIRST_SEGMENT_CYCLES = 7
+LEAK_CYCLES        = 3
+BINARY_CYCLES      = 6
+THERMOMETER_CYCLES = 7
+CODE_CYCLES        = 6
 BIT_LEAD = 100e-12 + 31.25e-12 / 2
 
 
@@ -58,12 +62,22 @@ def code_cells(code):
     return {f"t{index}" for index in range(1, code // 16 + 1)} | {f"b{weight}" for weight in (8, 4, 2, 1) if code & weight}
 
 
+def segment_cycles(cells):
+    if not cells:
+        return LEAK_CYCLES
+    if len(cells) > 1:
+        return CODE_CYCLES
+    return THERMOMETER_CYCLES if next(iter(cells)).startswith("t") else BINARY_CYCLES
+
+
 def model_segments():
     """(start, on cells) of each segment; the first starts at the operating point."""
     patterns = [set()] + [{name} for name in MODEL_ORDER] + [code_cells(code) for code in MODEL_CODES]
-    starts = [0.0] + [(FIRST_SEGMENT_CYCLES + index * SEGMENT_CYCLES) * LO_PERIOD + BIT_LEAD
-                      for index in range(len(patterns) - 1)]
-    return list(zip(starts, patterns))
+    segments, edge = [], 0
+    for cells in patterns:
+        segments.append((edge * LO_PERIOD + BIT_LEAD if edge else 0.0, cells))
+        edge += segment_cycles(cells)
+    return segments
 
 
 def model_vector_file():
@@ -75,7 +89,7 @@ def model_vector_file():
 
 
 def model_stop_time():
-    return (FIRST_SEGMENT_CYCLES + (len(model_segments()) - 1) * SEGMENT_CYCLES) * LO_PERIOD
+    return sum(segment_cycles(cells) for _, cells in model_segments()) * LO_PERIOD
 
 
 def stop_time(codes):
