@@ -76,12 +76,18 @@ def simulate(folder, names):
     for name, run in runs.items():
         if run.wait() != 0:
             raise BadData(f"{name}: ngspice exited with {run.returncode}")
-        text = (folder / f"{name}.log").read_text()
-        if (re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE) or "simulation(s) aborted" in text
-                or "Unable to open" in text or "mismatched XSPICE" in text):
-            raise BadData(f"{name}: ngspice reported an error")
+        check_log(name, (folder / f"{name}.log").read_text())
         if not (folder / f"{name}.dat").is_file():
             raise BadData(f"{name}: no waveform written")
+
+
+def check_log(name, text):
+    """An error, an unloaded co-simulation or an operating point that fell back to a transient stops the bench."""
+    if (re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE) or "simulation(s) aborted" in text
+            or "Unable to open" in text or "mismatched XSPICE" in text):
+        raise BadData(f"{name}: ngspice reported an error")
+    if "source stepping failed" in text or "Transient op started" in text:
+        raise BadData(f"{name}: no operating point")
 
 
 # ----------------------------------------------------------------------------

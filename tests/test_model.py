@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from post.model import (CELLS, CHECK_CODES, check_bits, code_cells, code_of_cells, figures, fit, flat_deck,
+from post.model import (CELLS, CHECK_CODES, check_bits, check_log, code_cells, code_of_cells, figures, fit, flat_deck,
                         predict, read_schedule, read_sweep, run_model, segment_windows, write_parameters, READ_CYCLES)
 from post.samples import LO_PERIOD, bit_names
 from post.waveform import BadData
@@ -225,6 +225,34 @@ def test_flat_deck_takes_cells_from_the_netlist(tmp_path):
     assert lines[1:3] == [".include HEADER", ".include NETLIST"]
     assert sum(line.lower().startswith(".include") for line in lines) == 2
     assert ".subckt sokmix" in deck and ".subckt core" not in deck and "$ROOT" not in deck
+
+
+CLEAN_LOG = """Note: Starting source stepping
+Note: Source stepping completed
+
+Circuit: * ====
+Override trtol to 15 for xspice 'A' devices
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+
+No. of Data Rows : 7536
+Note: Simulation executed from .control section
+"""
+
+
+def test_clean_log_passes():
+    check_log("model_cells", CLEAN_LOG)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: Transient op failed, timestep too small",
+    "Warning: source stepping failed",
+    "Note: Transient op started",
+    "Unable to open input file",
+    "doAnalyses: TRAN:  Timestep too small; simulation(s) aborted",
+])
+def test_log_of_a_failed_run_stops_the_bench(line):
+    with pytest.raises(BadData):
+        check_log("model_cells", CLEAN_LOG.replace("Note: Source stepping completed", line))
 
 
 def test_model_decks_share_solver_settings():
