@@ -18,8 +18,10 @@ acells
 
 * Both model decks take the same solver settings. The largest step reads every
 * phasor low by about the same fraction, which the fit and the agreement row
-* cancel only while the cells, codes and reference share it.
-.option method=trap reltol=1e-3 klu
+* cancel only while the cells, codes and reference share it. Source stepping reaches
+* the operating point in a few hundred iterations at most, where the default gmin
+* stepping took up to two thousand.
+.option method=trap reltol=1e-3 gminsteps=0 noopiter klu
 
 .control
 set wr_singlescale
@@ -29,7 +31,7 @@ save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(the
 * XSPICE devices make ngspice cut trtol to 1 for the whole circuit, and xtrtol
 * sets it instead.
 set xtrtol=15
-tran 1p 80.0000n 0 16p
+tran 1p 84.1667n 0 16p
 wrdata model_cells.dat v(outp) v(outn) v(lo_src_p) v(vddd_src)
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3)
 .endc

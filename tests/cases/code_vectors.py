@@ -40,15 +40,16 @@ def vector_file(name, codes):
 # Model bench: code 0, each cell alone, then codes in rising order. The bits come
 # straight from d_source, so a segment need not be a whole sample. Codes 15, 127 and
 # 240 are the check of the fit, and code 255 is left out of this run.
-# The thermometer cells keep their order and seven cycles each. A cell that takes over
-# from a neighbour of its own group of four is still settling then, and the fit at
-# fast_cold follows those readings closely.
+# The thermometer cells and the codes keep seven cycles each, and the cells their order.
+# A thermometer cell that takes over from a neighbour of its own group of four, and a
+# code at the slow corners, is still settling then, and the fit follows those readings
+# closely.
 MODEL_ORDER = ["b1", "b2", "b4", "b8"] + [f"t{index}" for index in range(1, 16)]
 MODEL_CODES = [15, 32, 64, 96, 127, 160, 192, 224, 240, 248]
 LEAK_CYCLES        = 3
 BINARY_CYCLES      = 6
 THERMOMETER_CYCLES = 7
-CODE_CYCLES        = 6
+CODE_CYCLES        = 7
 BIT_LEAD = 100e-12 + 31.25e-12 / 2
 
 
