@@ -14,9 +14,9 @@ acode [rst_n_d code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0] 
 
 * Both model decks take the same solver settings. The largest step reads every
 * phasor low by about the same fraction, which the fit and the agreement row
-* cancel only while the cells, codes and reference share it. Source stepping reaches
-* the operating point in a few hundred iterations at most, where the default gmin
-* stepping took up to two thousand.
+* cancel only while the cells, codes and reference share it. Source stepping
+* reaches the operating point in a few hundred iterations at most, where the
+* default gmin stepping took up to two thousand.
 .option method=trap reltol=1e-3 gminsteps=0 noopiter klu
 
 .control
