@@ -1,4 +1,6 @@
+* ============================================================================
 * staircase.sp  --  AM-AM and AM-PM over the code staircase
+* ============================================================================
 
 .include interface.inc
 .include lo_running.inc
