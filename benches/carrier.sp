@@ -13,8 +13,9 @@ acode [rst_n_d code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0] 
 .model code_source d_source(input_file = "$ROOT/tests/cases/carrier.vec")
 
 * KLU factors this matrix about forty times faster than the default solver, which
-* otherwise spends most of the run in factoring.
-.option method=gear reltol=1e-3 klu
+* otherwise spends most of the run in factoring. Source stepping alone finds the
+* operating point in far fewer iterations than the gmin stepping tried first.
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 gminsteps=0 klu
 
 .control
 set wr_singlescale
@@ -38,7 +39,9 @@ save v(xdut.xcore.t1) v(xdut.xcore.t2) v(xdut.xcore.t3) v(xdut.xcore.t4) v(xdut.
 + v(xdut.xcore.t11) v(xdut.xcore.t12) v(xdut.xcore.t13) v(xdut.xcore.t14) v(xdut.xcore.t15)
 + v(xdut.xcore.b8) v(xdut.xcore.b4) v(xdut.xcore.b2) v(xdut.xcore.b1) v(xdut.xcore.d1)
 save @n.xdut.xbias.xvcast.nsg13_lv_nmos[vdss]
-tran 1p 33.9656n 0 4p
+* ngspice cuts trtol to 1 when a circuit holds XSPICE devices, unless xtrtol is set.
+set xtrtol=7
+tran 1p 33.9656n 0 6p
 
 * Largest drain-gate and drain-source voltage of any switch and cascode over the run
 let switch_vdg_max_v = -10
