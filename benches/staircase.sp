@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(xdut.lo_p) v(lo_src_p) v(vddd) v(vddd_src)
 save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3)
-tran 1p 160.6323n 0 4p
+tran 1p 153.9656n 0 4p
 wrdata staircase.dat v(clk) v(outp) v(outn) v(xdut.lo_p) v(lo_src_p) v(vddd) v(vddd_src)
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3)
 .endc
