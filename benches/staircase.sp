@@ -14,7 +14,7 @@ acode [rst_n_d code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0] 
 
 * KLU factors this matrix about forty times faster than the default solver, which
 * otherwise spends most of the run in factoring.
-.option method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 klu
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 
 .control
 set wr_singlescale
