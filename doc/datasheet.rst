@@ -281,9 +281,9 @@ where L is the code-0 phasor, S is the sum of the phasors of the on cells and S_
 cells. The model is static. It carries no bias memory, so it gives one output per code whatever the code
 before it (section 7 shows the memory of the transistors).
 
-The model bench fits the parameters at each corner from the extracted core. One transient of 210 LO cycles
-holds code 0, each cell alone and ten codes, each for 7 cycles, and reads the fundamental over the last 2
-cycles of each. Each cell's phasor is its run alone less the code-0 run, so the leakage is counted once, and
+The model bench fits the parameters at each corner from the extracted core. One transient of 202 LO cycles
+holds code 0 for 3 cycles, each binary cell alone for 6, each thermometer cell alone and ten codes for 7 each,
+and reads the fundamental over the last 2 cycles of each. Each cell's phasor is its run alone less the code-0 run, so the leakage is counted once, and
 the feedthrough of the cell's own switch gates, which changes as the cell turns on, stays in its phasor. The
 compression is fitted from codes
 32, 64, 96, 160, 192, 224 and 248, and codes 15, 127 and 240 stay out of the fit as a check. A separate
