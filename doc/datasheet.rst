@@ -98,7 +98,7 @@ sign-off configuration.
 
 The table gives every row of the specification with the worst figure at each corner and, in parentheses, its
 margin to the limit (negative where the row is missed). It was written by doc/datasheet.py from the values of
-the whole CI run on commit ffa924c (`.ci/run` in a fresh clone). The transistor benches simulate the whole
+the whole CI run on commit 28af132 (`.ci/run` in a fresh clone). The transistor benches simulate the whole
 circuit with the core extracted from its layout (capacitance only) and every other block from its schematic.
 The static rows are the worst of 30 mismatch samples per corner. The model rows come from the real-number model
 fitted at each corner from the extracted core, the logic row from the RTL, and the slack and route rows from the
@@ -112,10 +112,12 @@ fast_cold. Section 11 gives the causes.
 5 Supply power
 ==============
 
-At typical and full code the IP draws 17.79 mW (carrier bench, CI run on commit ffa924c, extracted core),
-against the limit of 18 mW. The table splits it by block. The split comes from a diagnostic copy of the carrier
-deck at typical, run to 24 ns, in which bias_gen and lo_buffer were fed through their own 0 V probes. The
-drivers' share is the rest of vddd.
+At typical and full code the IP draws 17.80 mW (carrier bench, CI run on commit 28af132, extracted core),
+against the limit of 18 mW. The table splits it by block over the same window, the last full-code sample. The
+split comes from a diagnostic copy of that run's carrier deck at typical, run outside signoff, in which
+bias_gen and lo_buffer were fed through their own 0 V probes inside the top; its total equals the carrier
+bench's. The drivers' share is the rest of vddd, and the bench's reference current is counted on vdda as the
+carrier bench counts it.
 
 .. list-table::
    :header-rows: 1
@@ -139,8 +141,8 @@ drivers' share is the rest of vddd.
      - 0.12 mW
    * - lo_buffer
      - vddd
-     - 3.44 mA
-     - 4.13 mW
+     - 3.45 mA
+     - 4.14 mW
    * - Drivers, charge compensation and bit buffers
      - vddd
      - 5.43 mA
@@ -148,9 +150,16 @@ drivers' share is the rest of vddd.
    * - Total
      -
      -
-     - 17.79 mW
+     - 17.80 mW
 
-The supply power at full code is 13.93, 13.99 and 21.23 mW at slow_cold, slow_hot and fast_cold. The
+The LO buffer and the drivers take 10.66 mW. Charging the switch gates and their wiring alone takes about 3.3 mW
+by estimate: the 1.5 fF per unit and 5 fF of stub per cell that the drivers are sized for, on each of the two
+phases, is about 0.48 pF a phase, and 2 · C · V² · f at 1.2 V and 2.4 GHz gives 3.3 mW. The rise of the gated
+stage passes two PMOS in series, so the LO drives about twice the gate that an inverter would need, and the LO
+buffer is the largest single consumer (design notes 2.23). The total meets the 18 mW row with 0.20 mW to spare,
+short of the project's aim of 16.5 mW, which is listed in signoff/pending.
+
+The supply power at full code is 13.93, 13.99 and 21.24 mW at slow_cold, slow_hot and fast_cold. The
 specification sets the limit at typical only.
 
 6 Static performance
@@ -158,7 +167,7 @@ specification sets the limit at typical only.
 
 Static DNL and INL are taken from one output side's DC current with the LO held high, over all 256 codes,
 against the end-point line. The table gives the worst of 30 mismatch samples at each corner (static bench, CI
-run on commit ffa924c, extracted core).
+run on commit 28af132, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +203,7 @@ run.
 
 The carrier bench holds full code for three samples and code 0 for two. Output power is the fundamental of
 outp − outn across the corner's load pair, and leakage is the code-0 fundamental against the full-code one. The
-table gives the figures at each corner (carrier bench, CI run on commit ffa924c, extracted core).
+table gives the figures at each corner (carrier bench, CI run on commit 28af132, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +217,8 @@ table gives the figures at each corner (carrier bench, CI run on commit ffa924c,
    * - Output power at full code, dBm (limit -4)
      - -0.25
      - -0.12
-     - -0.84
-     - -0.70
+     - -0.85
+     - -0.71
    * - Carrier leakage at code 0, dBc (limit -40)
      - -61.2
      - -61.9
@@ -225,7 +234,7 @@ The staircase bench steps the code from 8 to 255 in 16 steps, one 16-cycle sampl
 LO cycles of each sample. AM-PM is the largest phase of a step against code 255, and the amplitude error is the
 largest distance of a step from the line through zero and code 255. After the staircase the bench enters code
 128 from 255 and from a settled 0, and full code from 0, and these count in the amplitude error too. The table
-gives them at each corner (staircase bench, CI run on commit ffa924c, extracted core).
+gives them at each corner (staircase bench, CI run on commit 28af132, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -237,28 +246,28 @@ gives them at each corner (staircase bench, CI run on commit ffa924c, extracted 
      - slow_hot
      - fast_cold
    * - AM-PM, degrees (limit 8, stretch 3)
-     - 3.70
-     - 3.14
-     - 2.19
-     - 3.03
+     - 3.72
+     - 3.13
+     - 2.18
+     - 3.05
    * - Amplitude error, LSB (limit 2)
-     - 0.64
-     - 1.91
+     - 0.63
+     - 1.93
      - 2.34
      - 3.70
    * - Code 128 entered from 255, LSB
-     - -0.64
-     - +1.91
-     - +0.68
+     - -0.63
+     - +1.93
+     - +0.69
      - -0.83
    * - Code 128 entered from 0, LSB
      - +0.45
-     - +1.85
+     - +1.86
      - +2.34
      - -1.74
    * - Code 255 entered from 0, LSB
      - +0.08
-     - -0.92
+     - -0.91
      - +1.96
      - -3.70
 
@@ -290,7 +299,7 @@ compression is fitted from codes
 whole-circuit run through the decoder holds code 255 for three samples, and the model's code 255 is compared
 with it. The 256-code sweep then runs in Icarus through the decoder, and the AM-AM INL (end-point) and the
 full-code error come from that run. The table gives the figures at each corner (model bench, CI run on commit
-ffa924c, fitted from the extracted core).
+28af132, fitted from the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -302,31 +311,31 @@ ffa924c, fitted from the extracted core).
      - slow_hot
      - fast_cold
    * - AM-AM INL over 256 codes, LSB (limit 2)
-     - 0.40
-     - 1.47
-     - 1.24
-     - 1.94
+     - 0.43
+     - 1.52
+     - 1.25
+     - 1.99
    * - Full-code error against the transistors, dB (limit 0.5)
-     - 0.022
+     - 0.023
+     - 0.011
+     - 0.036
      - 0.015
-     - 0.032
-     - 0.017
    * - Worst error at codes 15, 127 and 240, LSB
+     - 0.18
+     - 0.26
+     - 0.33
      - 0.16
-     - 0.17
-     - 0.35
-     - 0.15
    * - AM-PM over codes 8 to 255, degrees
-     - 4.27
-     - 3.27
-     - 2.19
-     - 3.68
+     - 4.42
+     - 3.15
+     - 2.15
+     - 3.95
 
 .. image:: model_amam_ampm.png
    :width: 90%
 
 At fast_cold the codes of the model transient carry the bias memory of their rising steps, and the AM-AM INL
-of 1.94 LSB depends on the order of the compression fit by more than its margin (section 11).
+of 1.99 LSB depends on the order of the compression fit by more than its margin (section 11).
 
 9 Decoder
 =========
@@ -334,10 +343,10 @@ of 1.94 LSB depends on the order of the compression fit by more than its margin 
 The decoder registers all 19 cell bits on the same rising edge, and the asynchronous reset clears them. Its
 self-checking testbench runs every code, every thermometer carry, binary-only steps and full scale to zero and
 back through the model with equal unit cells, where the expected output of each code is exact. The reset test
-fails on any unknown output. Both ran in Icarus in the CI run on commit ffa924c with no failure.
+fails on any unknown output. Both ran in Icarus in the CI run on commit 28af132 with no failure.
 
 The decoder goes through the kit's OpenROAD flow at the 150 MHz sample clock. The table gives its timing after
-routing, with the slow and fast Liberty and a 5% derate (flow bench, CI run on commit ffa924c).
+routing, with the slow and fast Liberty and a 5% derate (flow bench, CI run on commit 28af132).
 
 .. list-table::
    :header-rows: 1
@@ -376,9 +385,10 @@ At fast_cold full code entered from 0 reads 3.70 LSB low, because the charge com
 charge that scales with vddd and over-compensates at 1.32 V. At slow_hot the rising staircase bows by up to
 1.95 LSB at mid codes. The AM-PM stretch goal of 3° is missed at typical, slow_cold and fast_cold.
 
-At fast_cold the same bias memory, with a time constant near 5.6 ns, reaches the codes of the model transient,
-and the model's AM-AM INL is 1.94, 1.09 or 1.49 LSB with a compression of second, first or third order. The
-row is met there only within that spread.
+At fast_cold the same bias memory, with a time constant near 5.6 ns, reaches the codes of the model transient.
+The model's AM-AM INL there is 1.99 LSB with the second-order compression, and a run of the earlier model
+bench read 1.94, 1.09 and 1.49 LSB with a compression of second, first and third order. The row is met there
+only within that spread.
 
 The design checks below are not met, and each is listed in signoff/pending. The switch-gate edges at slow_hot
 are 105 ps rising and 96 ps falling against the plan's 60 ps. The switch gates cross at 47 to 51% of vddd
@@ -388,3 +398,71 @@ gates fall only to 18% of vddd.
 
 The project must be checked out under a path in lower case, because ngspice lowers the case of the decoder's
 co-simulation path.
+
+12 Design checks
+================
+
+The plan's review findings set design checks beside the rows. No limit of the specification applies to them,
+and the ones not met are listed in signoff/pending. The table gives their figures at typical and at the other
+corners (carrier and staircase benches, CI run on commit 28af132, extracted core). The entries to code 128 and
+to full code that findings R10 and R13 add are in the staircase table of section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 26 14 14
+
+   * - Check
+     - typical
+     - Other corners
+     - Plan
+     - Bench
+   * - vbn drift over the Pout window (R1)
+     - 0.0003 mV
+     - at most 0.140 mV (slow_hot)
+     - at most 1 mV
+     - carrier
+   * - Least cascode margin over an LO cycle (R2)
+     - +41 mV
+     - -95 mV (slow_cold), -127 mV (slow_hot), +247 mV (fast_cold)
+     - positive (not met)
+     - carrier
+   * - Lowest crossing of gp and gn (R2)
+     - 49.9%
+     - 47.4 to 50.5%
+     - at least 85% (not met)
+     - carrier
+   * - Switch gates' low and high level, share of vddd
+     - -0.1 and 100.4%
+     - 6.4 and 90.5% (slow_hot)
+     -
+     - carrier
+   * - Largest phase that the code-0 leakage can give code 8 (R3)
+     - 1.59°
+     - at most 1.48°
+     -
+     - carrier
+   * - Phase at code 8 (R3)
+     - 3.61°
+     - 2.18 to 3.13°
+     -
+     - staircase
+   * - vddd minimum during the staircase (R4)
+     - 1.192 V
+     - 1.075 V (slow_cold and slow_hot)
+     -
+     - staircase
+   * - Spread of the lo_p arrival over the steps (R4)
+     - 0.17 ps
+     - at most 0.51 ps (slow_hot)
+     -
+     - staircase
+   * - Switch-gate 20 to 80% edges (R5)
+     - 65.7 ps rise, 58.9 ps fall
+     - 105.3 ps rise, 96.4 ps fall (slow_hot)
+     - at most 60 ps at slow_hot (not met)
+     - carrier
+   * - Largest drain-gate and drain-source voltage of a switch (R16)
+     - 1.30 and 1.29 V
+     - 1.48 and 1.46 V (fast_cold)
+     - at most 1.65 V, the kit's rating
+     - carrier

@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.py from the values of the whole CI run on commit ffa924c; do not edit.
+.. Written by doc/datasheet.py from the values of the whole CI run on commit 28af132; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -13,16 +13,16 @@
      - Source
    * - function_typical
      - at most 2 LSB
-     - 0.636 (+1.36)
+     - 0.633 (+1.37)
      -
      -
      -
      - whole circuit, extracted core
    * - function
      - at most 2 LSB
-     - 0.636 (+1.36)
-     - 1.91 (+0.0855)
-     - 2.34 (-0.339)
+     - 0.633 (+1.37)
+     - 1.93 (+0.0742)
+     - 2.34 (-0.342)
      - 3.7 (-1.7)
      - whole circuit, extracted core
    * - dnl
@@ -41,10 +41,10 @@
      - whole circuit, extracted core, 30 mismatch samples
    * - pout
      - at least -4 dBm
-     - -0.255 (+3.75)
-     - -0.116 (+3.88)
-     - -0.845 (+3.16)
-     - -0.699 (+3.3)
+     - -0.249 (+3.75)
+     - -0.117 (+3.88)
+     - -0.849 (+3.15)
+     - -0.71 (+3.29)
      - whole circuit, extracted core
    * - carrier_leak
      - at most -40 dBc
@@ -55,38 +55,38 @@
      - whole circuit, extracted core
    * - supply_power
      - at most 18 mW
-     - 17.8 (+0.209)
+     - 17.8 (+0.201)
      -
      -
      -
      - whole circuit, extracted core
    * - ampm
      - at most 8 deg
-     - 3.7 (+4.3)
-     - 3.14 (+4.86)
-     - 2.19 (+5.81)
-     - 3.03 (+4.97)
+     - 3.72 (+4.28)
+     - 3.13 (+4.87)
+     - 2.18 (+5.82)
+     - 3.05 (+4.95)
      - whole circuit, extracted core
    * - ampm_stretch (stretch)
      - at most 3 deg
-     - 3.7 (-0.7)
-     - 3.14 (-0.14)
-     - 2.19 (+0.806)
-     - 3.03 (-0.0339)
+     - 3.72 (-0.723)
+     - 3.13 (-0.127)
+     - 2.18 (+0.818)
+     - 3.05 (-0.0486)
      - whole circuit, extracted core
    * - amam_inl
      - at most 2 LSB
-     - 0.401 (+1.6)
-     - 1.47 (+0.53)
-     - 1.24 (+0.758)
-     - 1.94 (+0.0637)
+     - 0.433 (+1.57)
+     - 1.52 (+0.478)
+     - 1.25 (+0.752)
+     - 1.99 (+0.00547)
      - model fitted from the extracted core
    * - model_agreement
      - at least 0 and at most 0.5 dB
-     - 0.0223 (+0.478)
-     - 0.0152 (+0.485)
-     - 0.0317 (+0.468)
-     - 0.0168 (+0.483)
+     - 0.0233 (+0.477)
+     - 0.011 (+0.489)
+     - 0.0359 (+0.464)
+     - 0.0153 (+0.485)
      - model fitted from the extracted core
    * - logic_bench
      - at most 0

@@ -919,7 +919,8 @@ gave 0.17 LSB and 0.22 LSB.
 
 Reading windows that end one cycle early stood in for shorter segments. Segments of 7 cycles read over their
 last 2 gave 0.30 LSB of INL and 0.14 LSB at the check codes, and segments of 6 gave 1.07 LSB and 0.46 LSB.
-The bench now holds 7 cycles a segment and reads the last 2, so its transient is 210 LO cycles instead of 242.
+The bench then held 7 cycles a segment and read the last 2, so its transient was 210 LO cycles instead of 242
+(202 since, section 6.3).
 The cells run took 15.3 CPU minutes at 242 cycles, and the full-code reference run 4.5 CPU minutes.
 
 5.2 Case of the co-simulation path
@@ -960,19 +961,1150 @@ the three. Its figure of 1.94 LSB meets the 2 LSB row by less than the spread of
 met at fast_cold only within the accuracy of the model bench. Holding each code longer would take more than
 the 256 LO cycles that a corner may use (τ near 5.6 ns is about 13 LO cycles).
 
-5.5 Length of the CI run
+
+6 Cost of the sign-off run
+==========================
+
+A clean-clone CI run on commit ffa924c took 76 and 90 minutes on 8 cores and about 500 CPU minutes. The sokmix
+architecture, section 9, sets a budget for each bench and each phase of the run: the static bench at most
+35 CPU seconds a sample, the staircase at most 22 CPU minutes a corner and started first, the model bench at
+most 8 and the carrier at most 6 CPU minutes a corner, the planted faults at most 12 minutes of wall time, and
+the whole run at most 50 minutes and 320 CPU minutes. No circuit changed. The staircase, carrier and model
+decks changed their solver settings, the staircase reads code 8 in its first sample, and the model bench
+holds code 0 and the binary cells for fewer cycles. The static bench is unchanged. Sections 6.2 to 6.8 give
+each bench's attempts, and section 6.9 the timed runs.
+
+6.1 Figures against the run on commit ffa924c
+---------------------------------------------
+
+The table compares every figure of values.csv, worst over the samples where a row has samples, between the CI
+run on commit 28af132 (run 2 of section 6.9) and the CI run on commit ffa924c (in parentheses; three significant
+figures where the ffa924c run is known only from its datasheet table, more where its value was read from a run
+of the same benches). The last column gives the largest change over the corners and the tolerance that the
+change was held to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 15 15 15 15 24
+
+   * - Row
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Largest change (tolerance)
+   * - function, LSB
+     - 0.633 (0.636)
+     - 1.926 (1.915)
+     - 2.342 (2.339)
+     - 3.702 (3.705)
+     - 0.011 LSB (0.05 LSB)
+   * - ampm and ampm_stretch, °
+     - 3.723 (3.700)
+     - 3.127 (3.140)
+     - 2.182 (2.194)
+     - 3.049 (3.034)
+     - 0.023° (0.05°)
+   * - dnl, LSB
+     - 0.294 (0.294)
+     - 0.351 (0.351)
+     - 0.226 (0.226)
+     - 0.359 (0.359)
+     - 0, same values to six digits (0.01 LSB)
+   * - inl, LSB
+     - 0.304 (0.304)
+     - 0.353 (0.353)
+     - 0.290 (0.290)
+     - 0.346 (0.346)
+     - 0, same values to six digits (0.01 LSB)
+   * - pout, dBm
+     - -0.249 (-0.255)
+     - -0.117 (-0.116)
+     - -0.849 (-0.845)
+     - -0.710 (-0.699)
+     - 0.011 dB (none set)
+   * - carrier_leak, dBc
+     - -61.22 (-61.22)
+     - -61.92 (-61.9)
+     - -61.81 (-61.8)
+     - -62.42 (-62.4)
+     - about 0.02 dB (none set)
+   * - supply_power, mW
+     - 17.80 (17.79)
+     -
+     -
+     -
+     - 0.008 mW (none set)
+   * - amam_inl, LSB
+     - 0.433 (0.401)
+     - 1.522 (1.47)
+     - 1.248 (1.24)
+     - 1.995 (1.936)
+     - 0.058 LSB (0.1 LSB)
+   * - model_agreement, dB
+     - 0.0233 (0.0223)
+     - 0.0110 (0.0152)
+     - 0.0359 (0.0317)
+     - 0.0153 (0.0168)
+     - 0.0042 dB (0.02 dB)
+   * - logic_bench, logic_setup_slack, logic_hold_slack, logic_route
+     - 0, 3.445 ns, 0.106 ns, 0 (the same)
+     -
+     -
+     -
+     - 0
+   * - group_error (drawn core), LSB
+     - 0.174
+     - 0.212
+     - 0.132
+     - 0.214 (0.214)
+     - 0; the core and its bench did not change
+
+The static bench did not change, and its 120 samples gave the same values to the six digits of values.csv. The
+carrier and staircase figures moved only through their solver settings (section 6.8), and the model figures
+through the segments and solver of section 6.3; the model's check codes read 0.18, 0.26, 0.33 and 0.16 LSB from
+the transistors at typical, slow_cold, slow_hot and fast_cold (0.16, 0.17, 0.35 and 0.15 LSB before). The
+planted faults were each caught: binary_bits_swapped by amam_inl (4.27 to 5.95 LSB at the four corners),
+cascode_on_vbn by pout (-9.58 to -5.98 dBm at the four corners) and binary_bit_late by logic_bench (8649
+failures).
+
+6.2 Static bench
+----------------
+
+The CI budget allows the static bench at most 35 CPU seconds a sample on average over its 120 samples
+(sokmix architecture, section 9). The bench of commit ffa924c took 58 to 107 s a sample in the runs below,
+and none of the changes tried here came near the budget, so the bench is kept as it was and only its
+comments were shortened. The budget is not met.
+
+All runs below are of the static deck as signoff writes it (extracted core, every other block from its
+schematic), run with ngspice -b outside signoff, two at a time on the shared 8-core machine. CPU time is
+user and system time of ngspice. Newton iterations are ngspice's total, and a fallback is a point that fell
+back to gmin stepping after the operating point. S1 to S5 are slow_cold seeds 1 to 5, F0 is the nominal
+fast_cold run and F1 fast_cold seed 1.
+
+Matrix load takes about 90% of a run, 10 to 12 ms per Newton iteration on the shared machine. The operating
+point at code 0 takes 290 iterations at slow_cold and 516 at fast_cold, all in dynamic gmin stepping. The
+CPU time of every point was read through ngspice's shared library, as the time between two data points. The
+table gives its sum by kind of point for S1 and F0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Points
+     - S1 (s)
+     - F0 (s)
+   * - Parsing and operating point
+     - 8.1
+     - 11.3
+   * - 255 half steps, one cell switching in each
+     - 91.7
+     - 69.9
+   * - of which half steps that fell back
+     - 39.5 (8 points)
+     - 0
+   * - 256 whole steps
+     - 13.6
+     - 16.1
+
+A half step without a fallback took 0.11 to 1.1 s and a whole step 0.03 to 0.08 s (5 iterations in a
+two-point trial sweep at F0). The eight fallbacks of S1 were all turn-offs of the 8-unit cell, each 3.4 to
+7.3 s. At F0 a turn-on of the 2, 4 or 8-unit cell took 0.37 to 0.49 s on average against 0.21 s for the
+other half steps. A sample without a fallback still took 5,193 to 7,415 iterations, or 58 to 88 s.
+
+Two things set this cost.
+
+- A switching cell costs 14 to 46 iterations in two-point trial sweeps of the bench, whatever level its bit
+  stops at. In a small deck that held one driver and its charge_comp on ideal bias (slow_cold and fast_cold
+  models), a full bit step took 8 to 14 iterations, and no stop between 0.1 and 0.9 of vddd made its two
+  points cheaper than that. Newton's first step from the old solution throws the inverter output volts past
+  the rail (to -6.7 V for a rising input at slow_cold, worked out from the I-V curve of a 4-unit charge_comp
+  inverter), and the next iterations creep back along the forward-biased drain junction.
+- The fallbacks come from the core. At the half step 23.5 of S1 (the 8-unit cell turning off) an ideal step of
+  that cell's switch gate into the core, from vddd to 0 or to a quarter of vddd, fell back as the bench did,
+  while the driver and charge_comp switching with the core's gate input held at vddd did not. The most likely
+  reason is that a switch turning off leaves its tail with the cascode's current and almost no conductance in
+  Newton's first step. The iterates were not inspected.
+
+Each attempt started from the decks of the bench of commit ffa924c and changed only what its row names. The
+table gives, in the order of the runs column, the CPU time, the Newton iterations and the fallbacks. In every
+run DNL and INL agreed with the bench's own run of the same deck within 5e-5 LSB, and no level moved by more
+than 3.1e-4 LSB. The bench's own figures are given after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 22 22 14
+
+   * - Attempt
+     - Runs
+     - CPU (s)
+     - Iterations
+     - Fallbacks
+   * - Bench of commit ffa924c: half steps at every code, bits a quarter short, outp tied, reltol 1e-4,
+       10 MΩ shunts, noopiter
+     - S1 to S5, F0, F1
+     - 106.8, 57.8, 80.2, 90.3, 59.9, 88.4, 81.8
+     - 8360, 5595, 6427, 7772, 5193, 7387, 7415
+     - 8, 0, 2, 8, 0, 0, 0
+   * - reltol 1e-3
+     - S1, F0
+     - 117.3, 90.2
+     - 8338, 7274
+     - 8, 0
+   * - No half step where the 1-unit cell switches (384 points)
+     - S1, F0
+     - 115.4, 107.7
+     - 8009, 7528
+     - 8, 2
+   * - No tie on outp
+     - S1, F0
+     - 115.8, 279.3
+     - 9727, 22962
+     - 10, 33
+   * - No half steps and no tie (256 points)
+     - F0
+     - 285.2
+     - 20806
+     - 31
+   * - Bits stopped at half of vddd
+     - S1, F0
+     - 555.4, 92.4
+     - 42827, 6771
+     - 84, 0
+   * - Rising bits stopped at 0.55 of vddd, falling bits at 0.35
+     - S1, S2, S3, F0, F1
+     - 121.9, 138.2, 216.3, 95.6, 92.5
+     - 9270, 10903, 16851, 7067, 6706
+     - 6, 10, 29, 0, 0
+   * - Rising bits stopped at 0.5 of vddd, falling bits at 0.4
+     - S1, S2, S3, F0, F1
+     - 123.5, 239.5, 151.1, 87.4, 133.9
+     - 8963, 19351, 13456, 6755, 9218
+     - 6, 33, 15, 0, 2
+   * - Falling bits stopped at 0.2 of vddd
+     - S1, S2, S3
+     - 271.9, 159.7, 204.9
+     - 22563, 13058, 16386
+     - 56, 23, 25
+   * - Falling bits stopped at 0.15 of vddd
+     - S1, S2, S3
+     - 313.0, 326.3, 192.7
+     - 27383, 27020, 16571
+     - 58, 59, 27
+   * - Rising bits stopped at 0.5 of vddd
+     - S1 to S5, F0, F1
+     - 167.2, 112.8, 173.0, 115.0, 114.9, 93.1, 121.0
+     - 12295, 8389, 13715, 9736, 8871, 6531, 9371
+     - 15, 1, 15, 8, 2, 0, 3
+   * - Reference current halved at the half steps
+     - S1 to S5, F0, F1
+     - 90.0, 99.4, 112.0, 106.0, 114.0, 111.6, 101.2
+     - 6715, 7383, 7907, 7399, 7980, 7914, 7821
+     - 0, 4, 1, 1, 1, 0, 0
+   * - Codes walked from 255 down to 0
+     - S1, S3, F0
+     - 136.5, 126.9, 95.4
+     - 10615, 9697, 7285
+     - 15, 10, 0
+
+The bench's own figures, from the first row, are DNL 0.1481, 0.1248, 0.1901, 0.1772 and 0.1474 LSB and INL
+0.2077, 0.2688, 0.2432, 0.3349 and 0.1536 LSB at S1 to S5, DNL 0.0103 and INL 0.0475 LSB at F0, and DNL
+0.1574 and INL 0.1912 LSB at F1.
+
+The bit levels are a narrow optimum at slow_cold. Over S1 to S3 the bench's own levels fell back 10 times, and
+every other pair of levels run on all three fell back 31 to 144 times. Bits stopped at half of vddd fell back
+at 84 points of S1, because at slow_cold both devices of the driver's bit inverter are nearly off there (a
+crowbar current of 0.6 µA at 0.54 V, against 21 µA at 0.66 V at fast_cold, nominal models). Rising bits
+stopped nearer half of vddd cut the iterations of F0 by 4 to 12%, but F1 fell back with two of the three
+levels, and slow_cold fell back more often. Halving the reference current at the half steps lowers the current
+that a turning-off cell leaves at its tail, and the fallbacks of S1 to S5 fell from 18 to 7. Restoring the
+bias at every whole step cost more than that saved, 7,477 against 6,669 iterations a run at slow_cold and
+7,868 against 7,401 at fast_cold on average. With a tenth of the reference at the half steps, every whole step
+of a 16-code trial sweep fell back at S1 and F0.
+
+The operating point was tried alone at S1 and F0 with a gmin factor of 100 to 1e5, a fixed gmin ladder of two
+or three steps, gshunt in place of rshunt, gmin of 1e-8 and KLU. None took fewer than 282 and 456 iterations
+against 290 and 516. Started from every named node of its own solution, the operating point of F0 took 5
+iterations, but the same node set at S1 gave 291, so it would need a node set for every corner and sample.
+None of these was adopted.
+
+The bench with its new comments was run with 30 mismatch samples at slow_cold and at fast_cold (`signoff sim
+-j 2 ... static --samples 30`, extracted core). The CPU time is that of the whole command less one extraction
+of the core (about 10 s), over 30. The table compares the worst sample with the CI run on commit ffa924c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 15 15 15 15
+
+   * - Corner
+     - CPU a sample (s)
+     - DNL (LSB)
+     - INL (LSB)
+     - DNL, ffa924c
+     - INL, ffa924c
+   * - slow_cold
+     - 84.4
+     - 0.351
+     - 0.353
+     - 0.351
+     - 0.353
+   * - fast_cold
+     - 100.9
+     - 0.359
+     - 0.346
+     - 0.359
+     - 0.346
+
+The worst DNL and INL are those of the CI run to its three decimals (slow_cold 0.351088 and 0.353399 LSB, both
+in sample 20, fast_cold 0.358915 LSB in sample 20 and 0.346073 LSB in sample 4). At slow_cold 19 of the 30
+samples fell back to gmin stepping, 105 times in all and up to 22 times in one sample. At fast_cold 5 samples
+fell back, 14 times in all. These CPU times include the post script and signoff's own work, and other
+simulations shared the machine during the runs (load average 4.5 to 6).
+
+Ten samples at typical and at slow_hot (`--samples 10`, extracted core) took 72.6 and 75.3 CPU seconds a
+sample on the same terms. Their worst DNL was 0.227 and 0.194 LSB and their worst INL 0.265 and 0.262 LSB,
+which are not comparable with the worst of 30 samples. Typical fell back 3 times in 2 samples, and slow_hot
+never. Over the four corners a sample took about 83 s on average.
+
+The budget of 35 s a sample is missed by more than a factor of two. Without fallbacks a sample still needs
+5,200 to 7,400 iterations, nearly all of them spent on the 255 switching cells, and the bench has no lever on
+the iterations that a switching cell takes. A reference cut limited to the turn-offs of the 2, 4 and 8-unit
+cells, which might keep most of the saving in fallbacks at a smaller cost, was not tried.
+
+6.3 Model bench
+---------------
+
+Both model decks now run with trapezoidal integration, a largest step of 16 ps, a trtol of 15 and the
+operating point found by source stepping. The cells run holds code 0 for 3 LO cycles from the operating
+point, each binary cell for 6, each thermometer cell for 7 and each code for 7, and reads every segment over
+its last 2 cycles. It is 202 LO cycles long instead of 210. The thermometer cells keep their order and the
+bench keeps all ten codes. The full-code reference run is unchanged (code 255 through the decoder for three
+samples), and so are the model's equation, the fit and the check codes.
+
+The table gives the committed bench at each corner (extracted core, `signoff sim` of the model bench, one run
+per corner on the shared machine) against the whole CI run on commit ffa924c. The CPU time is user and system
+time of the two ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 16 16 16
+
+   * - Corner
+     - CPU, cells + reference (s)
+     - AM-AM INL (LSB)
+     - ffa924c (LSB)
+     - Full-code error (dB)
+     - ffa924c (dB)
+   * - typical
+     - 428.8 + 113.8 (9.0 min)
+     - 0.433
+     - 0.401
+     - 0.0233
+     - 0.0223
+   * - slow_cold
+     - 380.9 + 110.5 (8.2 min)
+     - 1.522
+     - 1.47
+     - 0.0110
+     - 0.0152
+   * - slow_hot
+     - 351.8 + 92.9 (7.4 min)
+     - 1.248
+     - 1.24
+     - 0.0359
+     - 0.0317
+   * - fast_cold
+     - 394.1 + 110.2 (8.4 min)
+     - 1.995
+     - 1.94
+     - 0.0153
+     - 0.0168
+
+Every figure lies within 0.1 LSB and 0.02 dB of the ffa924c run. The check codes read 0.18, 0.26, 0.33 and
+0.16 LSB from the model at typical, slow_cold, slow_hot and fast_cold (0.16, 0.17, 0.35 and 0.15 LSB in the
+ffa924c run). The model's AM-PM over the sweep, which no row judges, read 4.42° at typical and 3.95° at
+fast_cold against 4.27° and 3.68° with the bench before, because the larger step turns the cells' phasors
+by up to 0.2°, and not all alike. At fast_cold the AM-AM INL moved up by 0.058 LSB and now
+meets the 2 LSB row by 0.005 LSB, which is far inside the spread of the fit (section 5.4).
+
+The bench took 7.4 to 9.0 CPU minutes a corner, so it met the budget of 8 minutes only at slow_hot. The four
+runs went one after another while the machine carried a load average of 5 to 7. A corner takes about 36,000
+Newton iterations (28,800 in the cells run and 7,100 in the reference at fast_cold, run B1, plus a few hundred
+for the two operating points), against about 96,000 for the bench before, scaled from the first 14.6 and 14 ns
+of its two decks. At the 13 to 14 ms per iteration of a partly loaded machine that is 7.8 to 8.4 minutes.
+
+6.4 Transient settings of the model decks
+-----------------------------------------
+
+Every deck that holds an XSPICE device (the bit sources, the bridges and the decoder's co-simulation) runs
+with trtol forced to 1, and ngspice says so in its log ("Reducing trtol to 1 for xspice 'A' devices"). An
+``.option trtol`` has no effect there. The control variable ``xtrtol`` sets the value instead. The settings
+were compared on the first 14.6 ns of the cells deck at fast_cold (code 0, then b1, b2, b4 and b8 for 7 cycles
+each, extracted core). The change of a cell is that of its phasor less the code-0 phasor against the first
+row, over b1 to b8. The CPU times were taken on a machine with a varying load, so the iterations are the
+better measure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 10 12 20
+
+   * - Settings
+     - Iterations
+     - Time points
+     - Rejected
+     - CPU (s)
+     - Change of the cells
+   * - gear, reltol 1e-3, 4 ps, trtol 1 (the bench before)
+     - 12,872
+     - 4,323
+     - 66
+     - 196.0
+     -
+   * - gear, reltol 1e-3, 4 ps, xtrtol 7
+     - 12,336
+     - 4,116
+     - 0
+     - 167.0
+     - +0.01%
+   * - gear, reltol 2e-3, 6 ps, trtol 1
+     - 9,991
+     - 3,266
+     - 194
+     - 159.0
+     - -0.15 to -0.17%
+   * - gear, reltol 1e-3, 8 ps, xtrtol 7
+     - 7,804
+     - 2,304
+     - 0
+     - 129.1
+     - -0.32 to -0.40%
+   * - gear, reltol 2e-3, 10 ps, xtrtol 7
+     - 6,526
+     - 1,937
+     - 0
+     - 107.7
+     - -0.53 to -0.68%
+   * - gear, reltol 1e-3, 12 ps, xtrtol 7
+     - 8,327
+     - 2,446
+     - 454
+     - 131.7
+     - -0.75 to -0.95%
+   * - trap, reltol 1e-3, 10 ps, xtrtol 7
+     - 6,631
+     - 1,937
+     - 0
+     - 102.0
+     - -0.21 to -0.22%
+   * - trap, reltol 1e-3, 12 ps, xtrtol 7
+     - 6,169
+     - 1,729
+     - 0
+     - 72.8
+     - -0.34 to -0.39%
+   * - trap, reltol 1e-3, 14 ps, xtrtol 7
+     - 5,574
+     - 1,540
+     - 0
+     - 83.7
+     - -0.51 to -0.56%
+   * - trap, reltol 1e-3, 16 ps, xtrtol 7
+     - 5,545
+     - 1,575
+     - 130
+     - 73.3
+     - -0.65 to -0.71%
+   * - trap, reltol 1e-3, 16 ps, xtrtol 15
+     - 4,976
+     - 1,385
+     - 0
+     - 61.9
+     - -0.74 to -0.86%
+   * - trap, reltol 1e-3, 20 ps, xtrtol 15
+     - 4,583
+     - 1,245
+     - 0
+     - 52.9
+     - -1.10 to -1.15%
+
+A reltol of 3e-3 saved 3% of the iterations against 2e-3, and a chgtol of 1e-13 changed nothing. Trapezoidal
+integration reads closer to the 4 ps run than gear at the same step. Its differential output turned its slope
+as often per LO cycle as that of the 4 ps run (9.7 times), so it does not ring from point to point.
+The larger step reads every phasor low by nearly the same fraction. In the whole fast_cold run with 12 ps
+steps (run A1 below) every thermometer cell and every code read 0.38 to 0.41% low and the binary cells 0.34 to
+0.39%, and the full-code reference 0.39% low, so the fit and the agreement row see the same gain. Both decks
+must therefore take the same settings, which a test checks.
+
+The operating point took 1,958 Newton iterations at typical with ngspice's dynamic gmin stepping (about 27 s
+of CPU time per deck), against 479 to 546 at fast_cold. Source stepping without the first direct attempt
+(``gminsteps=0 noopiter``) reached it in 86 to 236 iterations at every corner in both decks. At typical the
+two solutions differed by at most 2.7 µV on vbn and vcas and 0.3 mV on any node. A run whose log shows a
+failed source stepping or ngspice's fallback to a transient operating point now stops the bench.
+
+6.5 Segment lengths of the cells run
+------------------------------------
+
+The bit of a segment changes 116 ps after an LO edge. The table gives the fundamental of cycles 2 to 5
+after that edge against the last cycle (cycle 6) of a 7-cycle segment, in LSB of the full-code output, from
+the bench before (extracted core, run A0 at fast_cold and a run of the same bench at typical). That bench read
+cycles 5 and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - Segment
+     - fast_cold, 2
+     - fast_cold, 3
+     - fast_cold, 4
+     - fast_cold, 5
+     - typical, 2
+     - typical, 3
+     - typical, 4
+     - typical, 5
+   * - code 0 (from the operating point)
+     - -0.001
+     - +0.003
+     - -0.001
+     - +0.000
+     - +0.000
+     - +0.003
+     - -0.002
+     - +0.001
+   * - b1
+     - +0.038
+     - +0.009
+     - +0.003
+     - +0.001
+     - +0.069
+     - +0.017
+     - +0.005
+     - +0.001
+   * - b2
+     - +0.249
+     - +0.143
+     - +0.057
+     - +0.015
+     - +0.325
+     - +0.148
+     - +0.063
+     - +0.019
+   * - b4
+     - +0.171
+     - +0.086
+     - +0.033
+     - +0.008
+     - +0.207
+     - +0.094
+     - +0.039
+     - +0.011
+   * - b8
+     - +0.261
+     - +0.060
+     - +0.013
+     - +0.001
+     - +0.401
+     - +0.103
+     - +0.025
+     - +0.002
+   * - thermometer cell after a neighbour of its group (mean of 11)
+     - +2.729
+     - +1.003
+     - +0.259
+     - +0.042
+     - +3.248
+     - +1.336
+     - +0.424
+     - +0.094
+   * - thermometer cell after another group (t1, t5, t9, t13)
+     - +0.646
+     - +0.120
+     - +0.026
+     - -0.001
+     - +1.063
+     - +0.258
+     - +0.058
+     - +0.008
+   * - code 248
+     - -0.267
+     - -0.333
+     - -0.134
+     - -0.083
+     - +0.389
+     - +0.108
+     - +0.052
+     - +0.015
+
+Code 0 is off by 0.03 to 0.04 LSB only in its first cycle, while the LO buffer starts, so it is now read
+over cycles 2 and 3. The binary cells are now read over cycles 4 and 5, where b2, the slowest, still stands
+0.06 LSB above its last cycle. The thermometer cells come in groups of four (t1 to t4, t5 to t8, t9 to t12,
+t13 to t15). A cell that takes over from a neighbour of its own group is still 0.26 LSB off in its fourth
+cycle at fast_cold, ten times as far as a cell that takes over from another group. A cells run at
+fast_cold with the order t1, t5, t9, t13, t2, t6 and so on (run X1) settled every thermometer cell like t1
+(+0.54, +0.07, +0.01 and -0.01 LSB in cycles 2 to 5). The cause inside the core was not traced.
+
+At the slow corners the codes settle much more slowly. With codes held 6 cycles (run B2 at slow_hot) every
+code still moved by 0.12 to 0.68 LSB from its fourth to its fifth cycle, because of the bias memory of
+section 5.4.
+
+6.6 Length of the reference run
+-------------------------------
+
+The reference's first and second samples against its third (extracted core) are given below. The typical
+column comes from a run of the bench before, fast_cold from run A1 and the slow corners from the reference
+deck alone, the last three with trapezoidal steps of 12 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Sample
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - first (dB)
+     - +0.0365
+     - -0.0298
+     - +0.0859
+     - -0.1099
+   * - second (dB)
+     - +0.0075
+     - -0.0105
+     - +0.0289
+     - -0.0330
+
+A reference of two samples would move the full-code error by 0.029 dB at slow_hot, more than the agreement
+between the two benches allows, so the reference keeps three. A window of two cycles that ends 4 cycles
+before the third sample's would read within 0.0013 dB of it at every corner and save 4 of 49.5 LO cycles,
+which was not worth a window of its own.
+
+6.7 Attempts on the cost of the model bench
+-------------------------------------------
+
+All runs are of the extracted core. CPU is user and system time of the two ngspice runs, except for A0, where
+it is that of the whole `signoff sim` including the extraction. X1 ran the cells deck alone and was fitted
+with the reference of A1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 10 14 10 10 10
+
+   * - Run
+     - Bench
+     - Corner
+     - CPU (s)
+     - INL (LSB)
+     - Full-code error (dB)
+     - Check codes (LSB)
+   * - A0
+     - the bench before: 210 cycles, gear, 4 ps, trtol 1
+     - fast_cold
+     - 1,333 (total)
+     - 1.936
+     - 0.0168
+     - 0.150
+   * - A1
+     - A0 with trapezoidal steps of 12 ps and xtrtol 7
+     - fast_cold
+     - 520.8 + 119.2
+     - 1.955
+     - 0.0165
+     - 0.144
+   * - X1
+     - A1 with the thermometer cells reordered across groups
+     - fast_cold
+     - 501.2 (cells)
+     - 1.715
+     - 0.0226
+     - 0.200
+   * - B1
+     - code 0 for 3 cycles, binary cells 6, steps of 16 ps, xtrtol 15 (202 cycles)
+     - fast_cold
+     - 371.5 + 100.1
+     - 1.990
+     - 0.0152
+     - 0.160
+   * - B2
+     - B1 with codes of 6 cycles (192 cycles)
+     - fast_cold
+     - 355.5 + 102.0
+     - 1.938
+     - 0.0277
+     - 0.148
+   * - B3
+     - B2 with steps of 20 ps
+     - fast_cold
+     - 371.6 + 108.1
+     - 1.863
+     - 0.0298
+     - 0.098
+   * - B4
+     - B2 without code 192 (186 cycles)
+     - fast_cold
+     - 390.2 + 100.4
+     - 1.701
+     - 0.0474
+     - 0.158
+   * - B2
+     - as above
+     - typical
+     - 402.4 + 135.9
+     - 0.435
+     - 0.0247
+     - 0.170
+   * - B2
+     - as above
+     - slow_cold
+     - 356.8 + 105.6
+     - 1.700
+     - 0.0191
+     - 0.184
+   * - B2
+     - as above
+     - slow_hot
+     - 354.9 + 115.4
+     - 1.549
+     - 0.0413
+     - 0.140
+   * - B2
+     - as above
+     - fast_cold
+     - 384.4 + 106.5
+     - 1.939
+     - 0.0277
+     - 0.148
+   * - D1
+     - A0 with steps of 16 ps and xtrtol 15 (210 cycles)
+     - slow_hot
+     - 364.2 + 101.7
+     - 1.264
+     - 0.0320
+     - 0.332
+   * - F1
+     - B1 with the operating point by source stepping (the bench now)
+     - four corners
+     - see section 6.3
+     -
+     -
+     -
+   * - F2
+     - F1 with binary cells of 7 cycles and steps of 20 ps (206 cycles)
+     - fast_cold
+     - 387.5 + 101.9
+     - 1.840
+     - 0.0213
+     - 0.117
+
+Failures met and their fixes:
+
+- Codes held for 6 cycles (B2) met the agreement at fast_cold but moved the AM-AM INL by +0.23 LSB at
+  slow_cold and +0.31 LSB at slow_hot. There the codes are still settling in their fifth and sixth cycles.
+  Read one cycle earlier in the data of D1, the codes alone moved the slow_hot INL by +0.38 LSB, while code
+  0 at 3 cycles and the binary cells at 6 moved it by -0.01 and 0. The codes are held 7 cycles again.
+- Reordering the thermometer cells across groups (X1) settled every cell within 0.02 LSB, but it moved the
+  AM-AM INL at fast_cold from 1.955 to 1.715 LSB. The second-order compression has no constant term, so a
+  common error of the thermometer cells shows up as a bow. The order and the 7 cycles are kept, and with
+  them the readings of the bench before.
+- Dropping code 192 (B4) moved the INL by -0.24 LSB and the full-code error by +0.031 dB at fast_cold.
+  Readings of the same run with code 192 left out of the fit had predicted almost no change, because the
+  larger step into code 224 changes the memory that the later codes carry. All ten codes are kept.
+- Steps of 20 ps saved 7% of the iterations of 16 ps steps and moved the fast_cold INL by -0.08 LSB (B3).
+  With the binary cells back at 7 cycles (F2) a corner took 34,000 iterations instead of about 36,000, but
+  the fast_cold INL moved by -0.096 LSB from the ffa924c run, at the edge of the agreement. F2 was stopped
+  after that corner and the step stays at 16 ps.
+- Gear integration with larger steps rejected many points (194 at 6 ps and reltol 2e-3 with trtol 1, 454
+  at 12 ps with xtrtol 7) and read the cells up to 1.25% low. Trapezoidal integration with xtrtol 15 and
+  16 ps steps rejected none in runs B1 and B2.
+
+The planted fault binary_bits_swapped was applied to a copy of the project and run with this bench at
+slow_hot only (`signoff sim`, extracted core). It read an AM-AM INL of 5.54 LSB, so amam_inl fails as it
+should, and a full-code error of 0.014 dB (397.6 + 110.2 CPU seconds). The other three corners of the fault
+were not run. The whole CI run was not repeated with this bench, so its wall time and that of the fault
+reruns are not measured. The CPU times depend on the load of the shared machine. A Newton iteration took
+from 11.8 to 16.6 ms over these runs, which is about ±15% on a corner's time.
+
+6.8 Staircase and carrier benches
+---------------------------------
+
+The staircase and carrier benches are each one transient of the whole circuit with the decoder in
+co-simulation. At typical on the extracted core ngspice spends about 90% of such a run loading the matrix,
+about 14 ms per Newton iteration on the shared machine, and takes three iterations per time point, so the CPU
+time follows the number of time points. With the 4 ps largest step of the CI run on commit ffa924c an LO cycle
+holds about 120 points: 104 steps of 4 ps and about 16 more after the four corners of the LO sources, because
+ngspice restarts at first order with a tenth of the step after every breakpoint. On that circuit the staircase
+took 33.4 to 34.5 CPU minutes a corner on the shared machine (2,005 to 2,072 s with one extraction of the core,
+one run at each corner through `signoff sim`, extracted core), and the carrier took 6.9 CPU minutes of ngspice
+at typical.
+
+The trtol of 14 tried in section 3.4 changed nothing. ngspice sets trtol to 1 in any circuit that holds XSPICE
+devices (here the code source, the decoder's co-simulation and its bridges) unless the control variable
+xtrtol gives another whole number. Both benches now set xtrtol to 7, ngspice's own default. With a largest
+step of 4.5 ps a trtol of 7 and one of 20 gave the same time points (runs H7 and H8 below), so the steps are
+then set by the largest step and the breakpoints alone.
+
+The operating point took 1,958 Newton iterations at typical, nearly all in dynamic gmin stepping, or about
+25 CPU seconds. With gminsteps=0 ngspice goes straight to source stepping, which took 181 iterations at
+typical and 124 to 281 at the other corners. Its node voltages agreed with those of gmin stepping within
+0.8 mV (floating nodes inside the drivers of off cells), and vbn and vcas within 38 µV. In the staircase at
+slow_hot it still moved full code entered from 0 by 0.023 LSB (run H5), so only the carrier uses it. The
+staircase's reltol of 2e-3 brings its gmin stepping at typical down to 528 iterations.
+
+The first of the two code-8 samples only settled the circuit after the operating point. In the 4 ps run S0
+below, the first sample of code 8 read within 0.002 LSB and 0.008° of the second, so the staircase now reads
+code 8 in its first sample and is one sample (6.7 ns) shorter. The settled 0 before code 128 was tried the
+same way and stays. With one sample of 0 instead of two, code 128 entered from 0 read 0.38 LSB lower at
+typical (short decks of codes 255, 255, 128, 0, 0, 128, 0, 255, 8 and of the same codes with one 0 less, 4 ps,
+extracted core).
+
+6.8.1 Settings tried
+~~~~~~~~~~~~~~~~~~~~
+
+The settings were first tried on a short copy of the staircase deck (codes 8, 8, 255, 128, 0, 255 and 8,
+47.3 ns) at typical and slow_hot, extracted core. Each run is the deck that `signoff sim` wrote, run with
+ngspice -b outside signoff and compared window by window with the same deck at 4 ps (S0 and H0). The table
+gives the transient iterations, the CPU time of ngspice (user and system time on the shared machine, so only
+roughly comparable between runs), and the largest change of any window after the first in phase against full
+code, in amplitude error and in lo_p arrival. Code 0 windows are left out of the phase column. S3 stands for
+an abstol of 1e-10 A with a vntol of 10 µV. Every run without gminsteps=0 used gmin stepping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 12 8 10 10 10 12
+
+   * - Run
+     - Settings
+     - Transient iterations
+     - CPU (s)
+     - Phase (°)
+     - Error (LSB)
+     - Arrival (ps)
+     - Result
+   * - S0
+     - typical, 4 ps, reltol 1e-3, trtol 1
+     - 41,866
+     - 611
+     -
+     -
+     -
+     - reference
+   * - S1
+     - typical, 5 ps
+     - 34,186
+     - 512
+     - +0.023
+     - 0.004
+     - -0.028
+     - within
+   * - S2
+     - typical, xtrtol 7
+     - 40,083
+     - 599
+     - -0.001
+     - 0.001
+     - -0.014
+     - within
+   * - S3
+     - typical, abstol and vntol
+     - 41,190
+     - 614
+     - +0.001
+     - 0.000
+     - -0.000
+     - within
+   * - S4
+     - typical, 6 ps (648 points rejected)
+     - 32,678
+     - 508
+     - +0.052
+     - 0.010
+     - -0.051
+     - phase out
+   * - S5
+     - typical, trapezoidal, 6 ps (447 points rejected)
+     - 31,157
+     - 485
+     - -0.022
+     - 0.003
+     - +0.057
+     - arrival at its limit
+   * - S6
+     - typical, 5 ps, xtrtol 7, S3
+     - 32,444
+     - 439
+     - +0.028
+     - 0.003
+     - -0.043
+     - within
+   * - S7
+     - typical, 5.5 ps, xtrtol 7, S3
+     - 30,727
+     - 413
+     - +0.039
+     - 0.002
+     - -0.073
+     - arrival out
+   * - S9
+     - typical, 8 ps, trtol 0.3 (5,409 points rejected)
+     - 58,189
+     - 776
+     - +0.031
+     - 0.011
+     - +0.134
+     - arrival out, slower
+   * - S10
+     - typical, 4.5 ps, reltol 2e-3, xtrtol 7, S3
+     - 35,402
+     - 533
+     - +0.013
+     - 0.003
+     - -0.022
+     - within, chosen
+   * - H0
+     - slow_hot, 4 ps, reltol 1e-3, trtol 1
+     - 40,592
+     - 572
+     -
+     -
+     -
+     - reference
+   * - H1
+     - slow_hot, 5 ps, S3, gminsteps 0
+     - 33,363
+     - 485
+     - -0.015
+     - 0.023
+     - -0.087
+     - arrival out
+   * - H2
+     - slow_hot, 5 ps, xtrtol 7, S3, gminsteps 0
+     - 32,055
+     - 440
+     - -0.013
+     - 0.023
+     - -0.080
+     - arrival out
+   * - H3
+     - slow_hot, 4.5 ps, S3, gminsteps 0
+     - 36,696
+     - 544
+     - -0.008
+     - 0.024
+     - -0.047
+     - within
+   * - H4
+     - slow_hot, 4.5 ps, reltol 2e-3, S3, gminsteps 0
+     - 35,799
+     - 490
+     - -0.007
+     - 0.018
+     - -0.041
+     - within
+   * - H5
+     - slow_hot, gminsteps 0
+     - 40,592
+     - 540
+     - +0.001
+     - 0.023
+     - +0.000
+     - within
+   * - H6
+     - slow_hot, S3
+     - 40,115
+     - 547
+     - -0.000
+     - 0.003
+     - +0.000
+     - within
+   * - H7
+     - slow_hot, 4.5 ps, reltol 2e-3, xtrtol 7, S3
+     - 35,348
+     - 548
+     - -0.006
+     - 0.002
+     - -0.029
+     - within, chosen
+   * - H8
+     - as H7 with xtrtol 20
+     - 35,348
+     - 556
+     - -0.006
+     - 0.002
+     - -0.029
+     - same points as H7
+   * - H9
+     - slow_hot, 8 ps, trtol 0.3 (2,808 points rejected)
+     - 39,934
+     - 500
+     - -0.003
+     - 0.041
+     - +0.164
+     - arrival out
+
+The lo_p arrival sets the limit. It is an absolute delay through the LO buffer, and the largest step moves it
+about three times as much at slow_hot as at typical (S1 against H1), so a step that passes at typical can fail
+at slow_hot. Full code entered from 0 moved by 0.023 LSB at slow_hot in every run with gminsteps=0, which H5
+traces to the operating point alone. A tighter trtol with a larger step (S9, H9) put the points on the edges
+where the 4 ps runs do not have them, and moved the arrival the other way by more than its tolerance.
+
+6.8.2 The benches as committed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The staircase now runs with gear integration, a largest step of 5 ps, a reltol of 1e-3, an abstol of
+1e-10 A with a vntol of 10 µV and xtrtol 7, and reads code 8 in its first sample (23 samples, 154.0 ns). Its
+operating point stays with gmin stepping. The carrier runs with gear, a largest step of 6 ps, xtrtol 7 and the
+operating point by source stepping, and its nineteen margin lines are now one loop over the cells.
+
+Three whole staircases were run at four corners (`signoff sim -j 1 ... --corner C`, extracted core), each
+against the same command on the bench of commit ffa924c (runs B, four corners at once):
+
+- ST1: 4.5 ps with the reltol of 2e-3 of S10. Full code entered from 0 at fast_cold moved by 0.044 LSB,
+  close to the 0.05 LSB allowed, so the reltol went back to 1e-3.
+- ST2: 4.5 ps with a reltol of 1e-3 (three or four runs at a time beside other trials). It was the bench of
+  the first timed CI run (section 6.9), where a staircase took 23.3 to 24.3 CPU minutes, over the 22 allowed.
+- ST3: 5 ps with a reltol of 1e-3 (four runs at a time, nothing else on the machine). This is the bench now.
+  The screening runs had set 5 ps aside because the absolute lo_p arrival at slow_hot moved by 0.08 ps (H1,
+  H2). That arrival is no row and the tolerance of 0.05 ps was the screening's own; the R4 check is the
+  arrival's spread over the steps, which moved by at most 0.013 ps.
+
+CPU is the user and system time of the whole command, which includes one extraction of the core. Every corner
+of ST2 and ST3 took 38,857 and 35,137 time points against 45,906 to 47,447 for B. The typical run of
+ST2 ran after the others, beside other trials, and took 28.9 minutes for the same points that took the other
+corners 22.3 to 22.7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - CPU, B / ST2 / ST3 (min)
+     - AM-PM, B (°)
+     - AM-PM, ST2 (°)
+     - AM-PM, ST3 (°)
+     - Error, B (LSB)
+     - Error, ST2 (LSB)
+     - Error, ST3 (LSB)
+   * - typical
+     - 34.5 / 28.9 / 19.6
+     - 3.700
+     - 3.708
+     - 3.723
+     - 0.636
+     - 0.638
+     - 0.633
+   * - slow_cold
+     - 33.5 / 22.3 / 18.9
+     - 3.140
+     - 3.132
+     - 3.127
+     - 1.915
+     - 1.918
+     - 1.926
+   * - slow_hot
+     - 33.6 / 22.3 / 19.3
+     - 2.194
+     - 2.189
+     - 2.182
+     - 2.339
+     - 2.339
+     - 2.342
+   * - fast_cold
+     - 34.5 / 22.7 / 19.5
+     - 3.034
+     - 3.029
+     - 3.049
+     - 3.705
+     - 3.694
+     - 3.702
+
+Over all 20 windows of the step table (every code of the rising staircase and the four entries after it)
+ST3 moved from B by at most 0.011 LSB in amplitude error and 0.028° in phase, ST2 by at most 0.010 LSB and
+0.012°. vddd's minimum did not move, the lo_p arrival moved by at most 0.10 ps (slow_cold) and its spread by
+at most 0.013 ps. Runs C1 of the carrier took 5.1 to 5.7 CPU minutes a corner (7.6 at typical with the bench
+of commit ffa924c), and read Pout -0.249, -0.117, -0.849 and -0.710 dBm and leakage -61.22, -61.92, -61.81
+and -62.42 dBc at typical, slow_cold, slow_hot and fast_cold, within 0.011 dB of the ffa924c run, and
+17.80 mW at typical against 17.79.
+
+6.9 Length of the CI run
 ------------------------
 
 The first whole CI run with the model bench (commit 7c7ea77, `make signoff` with `-j 8` on the whole
 circuit) finished every row of the specification after 53 minutes: the four staircases ran 26 to 28 minutes
-from the start, the 120 static samples filled the other cores, and the carrier and model benches ran last in
-the order of the locked rows. The planted faults started only once every row had finished, and each fault
-reran its row with a share of the cores, two of eight for three faults, so the model bench's fault ran its
-four corners two at a time. That run was stopped in its fault reruns. The whole circuit's configuration now
-runs with half as many jobs again as there are cores, and the model bench's fault is listed first.
+from the start, the 120 static samples filled the other cores, and the carrier and model benches ran last.
+The planted faults started only once every row had finished, and each fault reran its row with a share of the
+cores, two of eight for three faults, so the model bench's fault ran its four corners two at a time. That run
+was stopped in its fault reruns. The whole circuit's configuration has since run with half as many jobs again
+as there are cores.
 
-The whole CI run on commit ffa924c then took 76 minutes. The rows finished after 55 minutes, because the
-staircases, sharing the cores with more jobs, took 48 minutes of wall time instead of 26 to 28. The fault
-reruns, with four cores each, took 21 minutes instead of the 40 or so that two cores each would have taken.
-The run is still over the 60 minutes allowed. The model bench and its fault rerun add about 160 CPU minutes
-to the 285 of the run before it, and the faults cannot start before the last row has finished.
+The whole CI run on commit ffa924c then took 76 minutes, and one on commit 38761f2, with the same circuits
+and benches, 90 minutes on a slower machine state. In the first the rows finished after 55 minutes, because
+the staircases, sharing the cores with more jobs, took 48 minutes of wall time instead of 26 to 28, and the
+fault reruns, with four cores each, took 21 minutes. The model bench took 15 to 17 CPU minutes a corner, and
+its fault rerun as much again.
+
+With the benches of sections 6.2 to 6.8 two clean-clone CI runs were timed with `/usr/bin/time` around
+`.ci/run`, with an empty HOME and the shared folder beside the clone, on the 8-core machine of the project.
+The CPU times of each bench come from the CPU record that `.ci/run` keeps of every process in the project and
+in signoff's copies of it, and the phases from the first and last process of each.
+
+Both exited 0, with the same verdicts as the run on commit ffa924c: SIGNOFF PASS on the drawn core, and SIGNOFF
+OPEN on the whole circuit with only the function row failing and all three planted faults caught. Run 1 is on
+commit dd331c1, with the staircase steps of run ST2 (4.5 ps), and run 2 on commit 28af132, with those of ST3
+(5 ps). Nothing else ran on the machine; the load average was 11.7 and 11.6 on average (at most 16.8 and
+16.6), the runs' own jobs (12 for the whole circuit and 1 for the drawn core on 8 cores). Run 2 ran on a newly
+started machine of the same kind, where the same 120 static samples took 137 CPU minutes against 145 in run 1.
+Run 2's values.csv matches run 1's to the digit except for the staircase rows, which moved by at most 0.008 LSB
+and 0.020°.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Figure
+     - Run 1
+     - Run 2
+     - Budget
+   * - Whole run, minutes of wall time
+     - 48.7
+     - 44.1
+     - at most 50
+   * - Whole run, CPU minutes
+     - 363
+     - 327
+     - at most 320
+   * - Build, extraction and tests, minutes of wall time
+     - 1.4
+     - 1.2
+     - at most 3
+   * - Rows, minutes of wall time
+     - 40.0
+     - 36.9
+     - at most 32
+   * - Planted faults, minutes of wall time
+     - 7.2
+     - 5.9
+     - at most 12
+   * - Staircase, CPU minutes a corner
+     - 23.3 to 24.3
+     - 19.9 to 20.6
+     - at most 22
+   * - Model bench, CPU minutes a corner
+     - 7.1 to 7.6
+     - 6.4 to 7.1
+     - at most 8
+   * - Carrier, CPU minutes a corner
+     - 4.5 to 4.6
+     - 4.3 to 4.5
+     - at most 6
+   * - Static, CPU seconds a sample on average
+     - 72
+     - 68
+     - at most 35
+
+The staircase of run 1 took 1 to 2 CPU minutes a corner more than the same deck had taken with three or four
+runs on the machine (ST2), because 12 jobs shared the 8 cores. Run 2's 5 ps steps brought it to 19.9 to 20.6,
+under the budget, against 18.9 to 19.6 for ST3 with four runs on the machine. The faults took 7.2 and 5.9
+minutes, because the model bench that one of them reruns at four corners is less than half as long as before.
+The rows still took 40.0 and 36.9 minutes: the 120 static samples took 145 and 137 CPU minutes, twice their
+budget, and section 6.2 found no lever on them. With them the whole run took 363 and 327 CPU minutes against
+320; the rest of the simulations took 210 and 183 CPU minutes.

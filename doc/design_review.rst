@@ -7,9 +7,11 @@ sokmix design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand from the kit's model files and Liberty, and
-reported only faults they could show. A second reading of the plan added findings R10 and R11, and a review of
-the first whole circuit at four corners added R12 to R18. The table
-below gives each finding with its failing case, severity, the fix taken, and the run that covers it.
+reported only faults they could show. A second reading of the plan added findings R10 and R11, a review of
+the first whole circuit at four corners added R12 to R18, and a review of the plan's second revision added R19
+to R23. The table below gives each finding with its failing case, severity, the fix taken, and the run that
+covers it. R19 to R22 set the crossing, edges, Pout floor and charge compensation of the switching redesign,
+which is not built yet, so the table does not carry them.
 
 .. list-table::
    :header-rows: 1
@@ -73,14 +75,15 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - Each cell's phasor less the code-0 run, the code-0 phasor added once, the error printed as an
        absolute value.
      - model bench, check_error_lsb: codes 15, 127 and 240 of the same transient, left out of the fit, within
-       0.16, 0.17, 0.35 and 0.15 LSB of the model at typical, slow_cold, slow_hot and fast_cold; test_model.py
+       0.18, 0.26, 0.33 and 0.16 LSB of the model at typical, slow_cold, slow_hot and fast_cold; test_model.py
        (leakage counted once)
    * - R9
      - Twenty cell-alone runs cost about 17.5 minutes a corner.
      - low
-     - One model transient of 210 LO cycles per corner (segments of 7 cycles, design notes 5.1), and the
-       full-code reference run beside it.
-     - timed CI run (README, section 5)
+     - One model transient per corner, now of 202 LO cycles (code 0 for 3 cycles, each binary cell for 6,
+       each thermometer cell and each code for 7; design notes 5.1 and 6.3 to 6.7), and the full-code
+       reference run beside it. The model bench took 6.4 to 7.6 CPU minutes a corner in the two timed CI runs.
+     - timed CI runs (README, section 5; design notes 6.9)
    * - R10
      - Bias memory: after a 0 to 255 step the residue on vbn makes code 128 read high when entered from 0
        and low when entered from 255. The rising staircase has nearly the same gain error at every step,
@@ -106,9 +109,9 @@ below gives each finding with its failing case, severity, the fix taken, and the
        buffer.
      - high
      - A 20 µA unit (5.1 mA full scale) with 1.2 µm switches, one gated stage per phase on the LO itself
-       with no dummy chain, and bias branches of 0.4 and 0.1 mA. 17.79 mW on the extracted core, which
+       with no dummy chain, and bias branches of 0.4 and 0.1 mA. 17.80 mW on the extracted core, which
        meets the row; the aim of 16.5 mW is not met (listed as pending).
-     - carrier bench, power_mw at typical; the table of power by block in the README
+     - carrier bench, power_mw at typical; the table of power by block in the datasheet, section 5
    * - R13
      - Bias memory: code 128 entered from 0 read +1.89 LSB at slow_hot, because the overlap share of the
        charge compensation scales with vddd and does not track over the corners. A polar transmitter sends
@@ -156,10 +159,10 @@ below gives each finding with its failing case, severity, the fix taken, and the
      - The DC sweep runs in half steps with outp tied to vdda at each half step (design notes 2.22), and each
        bit that changes stops a quarter short of its new level at the half step (design notes 2.28). The
        core's cascodes and switches are drawn in fingers of two and four units, which halved the extracted
-       devices (design notes 3.4). A static sample took 69 s of wall time on average in CI, and the whole
-       CI run took 42 minutes, inside the aim of 45, and 52 minutes in a second run on a slower machine
-       state (listed as pending).
-     - a timed CI run
+       devices (design notes 3.4). A static sample took 69 s of wall time on average in the CI run on commit
+       16793f6. In the two timed runs of R23 it took 72 and 68 CPU seconds on average against the 35 s of
+       the plan's second revision (listed as pending, design notes 6.2).
+     - timed CI runs
    * - R18
      - Only the four locked corners were run; a block might stop working at a crossing of the ranges.
      - medium
@@ -167,3 +170,18 @@ below gives each finding with its failing case, severity, the fix taken, and the
        transistors, vdda and vddd crossed). No block stopped working and no row was missed (design notes
        2.25).
      - carrier bench at the crossings, outside CI
+   * - R23
+     - The CI budget of the plan's second revision ignored its phases: the planted faults start only after
+       the last row, and a model corner is one job, so the faults take at least 10 minutes whatever the
+       cores; the rows' 240 CPU minutes take at least 30 minutes on 8 cores, and the run 46 to 60 minutes,
+       not 45.
+     - low to medium
+     - Budgets by phase: build and extraction 3 minutes, rows 32 with the staircases started first and at
+       most 22 CPU minutes a corner, faults 12; the model bench at most 8 and the carrier at most 6 CPU
+       minutes a corner; the whole run at most 50 minutes and 320 CPU minutes on 8 cores. The staircase,
+       carrier and model decks changed their solver settings and the model bench its segments (design
+       notes 6.3 to 6.8); no circuit changed. Timed clean-clone runs on commits dd331c1 and 28af132: 48.7
+       and 44.1 minutes, 363 and 327 CPU minutes; rows 40.0 and 36.9 minutes, faults 7.2 and 5.9; the
+       static bench, at 72 and 68 CPU seconds a sample, keeps the rows and the CPU total over budget (listed
+       as pending).
+     - two timed clean-clone CI runs (README, section 5; design notes 6.9)

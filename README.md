@@ -19,96 +19,56 @@ gate is the AND of its cell's bit with the LO, so an off cell carries no current
 
 ## 1 Results
 
-The table below gives the main figures of the whole circuit. They come from one whole CI run (`.ci/run` in a
-fresh clone, section 5), in which the core is simulated as extracted from its layout (capacitance only) and
-every other block from its schematic. The static figures are the worst of 30 mismatch samples per corner.
+The table gives each row of the specification with its figure at typical and at its worst corner. Every figure
+comes from the whole CI run on commit 28af132 (run 2 of section 5). The transistor benches simulate the whole
+circuit with the core extracted from its layout (capacitance only) and every other block from its schematic. The
+static rows take the worst of 30 mismatch samples per corner, and the model rows come from the real-number model
+fitted at each corner from the extracted core. The group-current row is judged on the drawn core alone
+(signoff/core.toml). The datasheet (doc/datasheet.rst) gives every corner, the supply power by block, the curves
+and the design checks.
 
-| Figure | Typical | Worst corner | Limit | Bench |
+| Row | Typical | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Full-code output power | -0.25 dBm | -0.84 dBm (slow_hot) | at least -4 dBm | carrier |
-| Carrier leakage at code 0 | -61.2 dBc | -61.2 dBc (typical) | at most -40 dBc | carrier |
-| Supply power at full code | 17.79 mW | | at most 18 mW | carrier |
-| AM-PM over the staircase | 3.70° | 3.70° (typical) | at most 8° (stretch 3°, missed at typical, slow_cold and fast_cold) | staircase |
-| Amplitude error over the staircase | 0.64 LSB | 3.70 LSB (fast_cold) | at most 2 LSB (not met at slow_hot and fast_cold) | staircase |
-| Static DNL, 30 samples per corner | 0.29 LSB | 0.36 LSB (fast_cold) | at most 0.5 LSB | static |
-| Static INL, 30 samples per corner | 0.30 LSB | 0.35 LSB (slow_cold) | at most 1.0 LSB | static |
+| Amplitude error over the staircase (function) | 0.63 LSB | 3.70 LSB (fast_cold), missed at slow_hot and fast_cold | at most 2 LSB | staircase |
+| AM-PM over the staircase (ampm) | 3.72° | 3.72° (typical) | at most 8° | staircase |
+| AM-PM, stretch goal (ampm_stretch) | 3.72° | 3.72° (typical), missed at typical, slow_cold and fast_cold | at most 3° | staircase |
+| Static DNL, 30 samples a corner (dnl) | 0.29 LSB | 0.36 LSB (fast_cold) | at most 0.5 LSB | static |
+| Static INL, 30 samples a corner (inl) | 0.30 LSB | 0.35 LSB (slow_cold) | at most 1 LSB | static |
+| Full-code output power (pout) | -0.25 dBm | -0.85 dBm (slow_hot) | at least -4 dBm | carrier |
+| Carrier leakage at code 0 (carrier_leak) | -61.2 dBc | -61.2 dBc (typical) | at most -40 dBc | carrier |
+| Supply power at full code (supply_power) | 17.80 mW | judged at typical only | at most 18 mW | carrier |
+| AM-AM INL of the model over 256 codes (amam_inl) | 0.43 LSB | 1.99 LSB (fast_cold) | at most 2 LSB | model |
+| Model against the transistors at full code (model_agreement) | 0.023 dB | 0.036 dB (slow_hot) | at most 0.5 dB | model |
+| Failures of the decoder's bench and reset test (logic_bench) | 0 | RTL, no corner | 0 | logic |
+| Setup slack after routing (logic_setup_slack) | 3.445 ns | slow and fast Liberty, 5% derate | at least 0 | flow |
+| Hold slack after routing (logic_hold_slack) | 0.106 ns | slow and fast Liberty, 5% derate | at least 0 | flow |
+| Routing and antenna violations (logic_route) | 0 | | 0 | flow |
+| Group-current error of the drawn core, 30 samples a corner (group_error) | 0.17 LSB | 0.21 LSB (fast_cold) | at most 0.5 LSB | core_groups |
 
-The amplitude error is 0.64, 1.91, 2.34 and 3.70 LSB at typical, slow_cold, slow_hot and fast_cold. At
-fast_cold it comes from the memory of large code steps: full code entered from 0 reads -3.70 LSB. The charge
-compensation carries overlap charge that scales with vddd, so it over-compensates at 1.32 V and falls short
-at 1.08 V (design notes 1.21). At slow_hot the rising staircase bows by up to 1.95 LSB at mid codes, and code
-128 entered from 0 reads +2.34 LSB on top of it. The row is listed in signoff/pending.
-
-The design checks of the review findings come from the same runs.
-
-| Check | Typical | Other corners | Plan | Bench |
-|---|---|---|---|---|
-| vbn drift over the Pout window (R1) | 0.005 mV | at most 0.132 mV | at most 1 mV | carrier |
-| Least cascode margin over an LO cycle (R2) | +41 mV | -94 mV (slow_cold), -127 mV (slow_hot), +247 mV (fast_cold) | positive (not met) | carrier |
-| Lowest crossing of gp and gn (R2) | 50.0% | 47.5 to 50.6% | at least 85% (not met) | carrier |
-| Leakage phase at code 8 (R3) | 1.59° | at most 1.48° | | carrier |
-| Phase at code 8 (R3) | 3.60° | 2.19 to 3.14° | | staircase |
-| vddd minimum during the staircase (R4) | 1.192 V | 1.075 V (slow_cold and slow_hot) | | staircase |
-| Spread of lo_p arrival over the steps (R4) | 0.17 ps | at most 0.51 ps | | staircase |
-| Switch-gate 20 to 80% edge (R5) | 65.6 ps rise, 58.8 ps fall | 105.1 ps rise, 96.1 ps fall (slow_hot) | at most 60 ps at slow_hot (not met) | carrier |
-| Largest drain-gate and drain-source voltage of a switch (R16) | 1.30 and 1.29 V | 1.48 and 1.46 V (fast_cold) | at most 1.65 V, the kit's rating | carrier |
-| Code 128 entered from 255 and from 0 (R10) | -0.64 and +0.45 LSB | +0.68 and +2.34 LSB (slow_hot), +1.91 and +1.85 LSB (slow_cold) | counted in the amplitude error | staircase |
-| Full code entered from 0 (R13) | +0.08 LSB | -3.70 LSB (fast_cold), +1.96 LSB (slow_hot) | counted in the amplitude error | staircase |
-
-The static rows were also run once with 300 mismatch samples at slow_cold, the corner with the widest
-mismatch (`make static300`, extracted core). No sample failed either row.
-
-| Figure | Worst of 300 samples | Standard deviation over the samples | Limit |
-|---|---|---|---|
-| Static DNL | 0.432 LSB (sample 251) | 0.054 LSB | at most 0.5 LSB |
-| Static INL | 0.591 LSB (sample 133) | 0.083 LSB | at most 1.0 LSB |
-
-That run took 49 minutes on 8 cores, 77 CPU seconds a sample on average.
-
-The drawn core has its own configuration, signoff/core.toml, whose one row is judged on the extracted layout.
-The same CI run ended SIGNOFF PASS on it: no DRC error, an LVS match (125 devices and 85 nets once netgen has
-merged parallel devices), and the planted layout fault caught.
-
-| Figure | Worst corner | Limit | Run |
-|---|---|---|---|
-| Group-current error, 30 samples per corner | 0.214 LSB (fast_cold) | at most 0.5 LSB | `signoff run signoff/core.toml`, extracted |
-
-The real-number model is fitted at each corner by the model bench from one transient of the whole circuit
-with the extracted core, and its 256-code sweep runs in Icarus. The table gives its figures from the same CI
-run. The datasheet (doc/datasheet.rst) gives every row at every corner, the model's equation and its curves.
-
-| Figure | Typical | Worst corner | Limit | Bench |
-|---|---|---|---|---|
-| AM-AM INL over all 256 codes, model | 0.40 LSB | 1.94 LSB (fast_cold) | at most 2 LSB | model |
-| Model against the transistors at full code | 0.022 dB | 0.032 dB (slow_hot) | at most 0.5 dB | model |
-| Model against the transistors at codes 15, 127 and 240 | 0.16 LSB | 0.35 LSB (slow_hot) | | model |
-
-At fast_cold the model's codes carry the bias memory of their rising steps, and its AM-AM INL is met only
-within the spread of the compression fit (design notes 4.4).
-
-The decoder's self-checking bench and reset test run on the RTL through the model with equal unit cells, at
-150 MHz, and the decoder goes through the kit's OpenROAD flow. The table gives their figures from the same CI
-run.
-
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Failures of the self-checking bench and the reset test | 0 | at most 0 | logic |
-| Setup slack after routing, slow and fast Liberty, 5% derate | 3.445 ns | at least 0 | flow |
-| Hold slack after routing, slow and fast Liberty, 5% derate | 0.106 ns | at least 0 | flow |
-| Routing and antenna violations | 0 | at most 0 | flow |
+The amplitude error is the one row missed: 2.34 LSB at slow_hot and 3.70 LSB at fast_cold (0.63 at
+typical and 1.93 at slow_cold). At fast_cold full code entered from 0 reads 3.70 LSB low, because the
+charge compensation carries overlap charge that scales with vddd and over-compensates at 1.32 V. At slow_hot
+code 128 entered from 0 reads 2.34 LSB high, on a rising staircase that bows by up to 1.95 LSB at mid codes. The
+row stands in signoff/pending with three recorded attempts (design notes 2.21), and the switching redesign
+of the architecture's second revision is aimed at it. At fast_cold the model's AM-AM INL meets its row by
+0.005 LSB, which is well inside the spread of its compression fit (design notes 5.4), so it is met only
+within the accuracy of the model bench.
 
 ## 2 Getting started
 
-The first command runs the main job, the whole circuit at the typical corner through the static, carrier and
-staircase benches, and prints their figures. The second builds everything and passes the tests. Both set up
-the Python environment themselves.
+The first command runs the main job: the staircase, carrier, static and model benches at the typical corner,
+side by side on four cores, ending with one table of their figures and limits. In a fresh clone of commit
+28af132 it took 20 minutes and 34 CPU minutes on this project's 8-core machine with nothing else running,
+the set-up of the Python environment included. The second builds everything and passes the tests. Both set
+up the Python environment themselves.
 
 ```
 make typical
 make test
 ```
 
-The project needs these tools on the machine:
+The project must be checked out under a path in lower case, because ngspice lowers the case of the decoder's
+co-simulation path. The project needs these tools on the machine:
 
 | Tool | Used for |
 |---|---|
@@ -121,16 +81,25 @@ The project needs these tools on the machine:
 | KLayout, Magic and Netgen | the DRC, extraction and LVS of the core that `signoff` runs, and the picture of the layout in doc/ (`make picture`) |
 
 `make signoff` runs `signoff run` on each configuration in signoff/, `make sizing` writes the gm/ID and
-inverter-delay tables to build/sizing/, `make layout` writes the core's GDS to build/layout/, and `make flow`
-takes the decoder through the kit's OpenROAD flow into build/flow/.
+inverter-delay tables to build/sizing/, `make layout` writes the core's GDS to build/layout/, `make flow`
+takes the decoder through the kit's OpenROAD flow into build/flow/, and `make static300` runs the static
+bench with 300 mismatch samples at slow_cold.
+
+### What a change costs
+
+A change lands only through a whole CI run. Run 2 of section 5, on commit 28af132, took 327 CPU minutes, which
+took 44.1 minutes on this project's 8 cores. On a machine with fewer cores the same work takes at least its
+CPU minutes over the cores: at least 82 minutes on 4 cores and 164 on 2, past the 120 minutes after
+which a CI run does not land. One bench at one corner costs, in CPU minutes of that run: the staircase
+19.9 to 20.6, the model bench 6.4 to 7.1, the carrier 4.3 to 4.5, and a static sample 0.9 to 1.4 (30 samples a
+corner in CI). `make typical` took 34 CPU minutes.
 
 ## 3 Design
 
-The unit current is 20 µA, so full scale is 255 units, 5.1 mA, into two rppd loads of 50 Ω. It was 25 µA in
-the first cut; the lower current pays for the supply power with part of the Pout margin, and it shrinks the
-output swing, the switches and their drivers together. The blocks below are each one subcircuit in circuits/,
-and sokmix.sp joins them with 51 pF of MIM decoupling on each supply and estimated wire loads on the nets
-outside the drawn core.
+The unit current is 20 µA, so full scale is 255 units, 5.1 mA, into two rppd loads of 50 Ω. The blocks below
+are each one subcircuit in circuits/, and sokmix.sp joins them with 51 pF of MIM decoupling on each supply and
+estimated wire loads on the nets outside the drawn core. Design notes section 1 describes each block as built,
+and the datasheet, section 5, gives the supply power of each.
 
 | Block | Function |
 |---|---|
@@ -148,26 +117,7 @@ compensation a step from code 0 to 128 left the output 7.3 LSB high in the windo
 measures it. Each switching cell therefore drives, from its inverted bit, NMOS channels sized at a fixed share
 of its own unit and cascode area, which form as the cell turns on and take up about the same charge. Part of
 that charge is overlap charge, which scales with vddd, so the balance does not hold over the corners (design
-notes 1.21).
-
-The table below gives the supply power of each block at typical and full code. It comes from a diagnostic
-copy of the carrier deck of an earlier CI run (commit 16793f6, the same carrier figures as the run of section 5) at typical (extracted core), run to 24 ns, in which bias_gen and lo_buffer were fed through
-their own 0 V probes; the drivers' share is the rest of vddd, and the bench's reference current is counted on
-vdda as the carrier bench counts it.
-
-| Block | Supply | Current | Power |
-|---|---|---|---|
-| Array and load pair | vdda | 5.29 mA | 6.35 mW |
-| bias_gen | vdda | 0.56 mA | 0.67 mW |
-| Reference current (bench, returned to vdda) | vdda | 0.10 mA | 0.12 mW |
-| lo_buffer | vddd | 3.44 mA | 4.13 mW |
-| Drivers, charge_comp and the bench's bit buffers | vddd | 5.43 mA | 6.52 mW |
-| Total | | | 17.79 mW |
-
-The LO buffer and the drivers take 10.65 mW, of which the switch gates and their wiring alone are about
-3.2 mW (a block deck at typical). The rise of the gated stage passes two PMOS in series, so the LO drives about
-twice the gate that an inverter would need, and the LO buffer is the largest single consumer (design notes
-1.23). The total meets the specification's 18 mW with 0.21 mW to spare, short of the aim of 16.5 mW.
+notes 2.21).
 
 ## 4 Repository
 
@@ -179,7 +129,7 @@ twice the gate that an inverter would need, and the LO buffer is the largest sin
 | model/ | the real-number SystemVerilog model of the output phasor |
 | flow/ | the decoder's OpenROAD flow script, its configuration and its SDC |
 | benches/ | the static, carrier and staircase decks, the model bench's two decks and its 256-code sweep, the bench interface, the decoder's co-simulation glue, and the decoder's self-checking bench and reset test in Icarus |
-| post/ | the measurement code that the benches run after ngspice (DFT, DNL and INL), the model bench with its fit, and the runner of the decoder benches |
+| post/ | the measurement code that the benches run after ngspice (DFT, DNL and INL), the model bench with its fit, the runner of the decoder benches, the table of `make typical` and the CPU record of a CI run |
 | sizing/ | scripts that build the gm/ID and inverter-delay tables |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | tests/ | tests of the measurement code, and the code sequences in tests/cases/ |
@@ -187,23 +137,55 @@ twice the gate that an inverter would need, and the LO buffer is the largest sin
 
 ## 5 Sign-off and CI
 
-`.ci/run` installs what it uses, builds the decoder and the sizing tables, runs the tests, runs `signoff run`
-on each configuration in signoff/, and prints signoff/pending. signoff/pending lists every row that is not met
-yet, with its best figure, and the design checks that are not met.
+`.ci/run` installs what it uses, builds the decoder, the sizing tables and the core's GDS, runs `make test`,
+runs `signoff run` on each configuration in signoff/, and prints the CPU time of every simulation, the wall
+time of each phase and signoff/pending. signoff/pending lists every row that is not met yet, with its best
+figure, and the design checks and budgets that are not met. The whole circuit's configuration runs with half
+as many jobs again as there are cores, and the drawn core's configuration on one core beside it. signoff
+starts the rows' runs in the order of the benches in signoff/sokmix.toml, so the four staircases start first,
+and it starts the planted faults only once every row has finished, each with a third of the jobs.
 
-The configurations run side by side: the whole circuit with half as many jobs again as there are cores, and
-the drawn core's configuration on one core beside it. A whole run of `.ci/run` on commit ffa924c, in a fresh
-clone with an empty HOME and the shared folder beside it, took 76 minutes on 8 cores and exited 0.
-signoff/core.toml ended SIGNOFF PASS, and signoff/sokmix.toml ended SIGNOFF OPEN with every failing row on
-the pending list and the four planted faults caught. The figures of sections 1 and 3 and of the datasheet
-come from that run.
+Two clean-clone runs of `.ci/run` were timed with `/usr/bin/time`, each with an empty HOME and the shared
+folder beside the clone, on this project's 8-core machine with nothing else running: the load average, read
+through each run, was 11.7 on average in run 1 and 11.6 in run 2 (at most 16.8 and 16.6), the runs' own jobs.
+Run 2 ran on a newly started machine of the same kind, where the same static samples took 5% less CPU time.
+Both exited 0.
+signoff/core.toml ended SIGNOFF PASS, and signoff/sokmix.toml ended SIGNOFF OPEN with only the function row
+failing, as signoff/pending lists, and its three planted faults caught. Run 1 is on commit dd331c1, whose
+staircase bench took steps of at most 4.5 ps; run 2 is on commit 28af132, with the 5 ps steps of design notes
+6.8, and the figures of section 1 and of the datasheet come from run 2. Its values.csv matches run 1's to
+the digit except for the staircase rows, which moved by at most 0.008 LSB and 0.020°.
 
-That is over the aim of at most 60 minutes, and the time is listed in signoff/pending. The rows of the
-specification finished after 55 minutes. The four staircases run first and took 48 minutes of wall time each
-while sharing the cores with the 120 static samples, and the carrier and model benches run last, in the order
-of the locked rows. The model bench takes 15 to 17 CPU minutes a corner for its transient of 210
-LO cycles, with the full-code reference run of 5 minutes beside it. The planted faults start only once every
-row has finished, and the fault that moves a model figure reruns the model bench at all four corners, so the
-last 21 minutes of the run are fault reruns. The rows of an earlier run with eight jobs (commit
-7c7ea77) finished after 53 minutes, and that run was stopped in its fault reruns, which had two cores each
-(design notes 4.5).
+The CPU time of each simulation comes from the CPU record that `.ci/run` keeps of every process in the project
+and in signoff's copies of it. The table gives the CPU minutes of ngspice in each bench, run 1 / run 2, with
+the budget of the sokmix architecture, section 9.
+
+| Bench | typical | slow_cold | slow_hot | fast_cold | Four corners | Budget |
+|---|---|---|---|---|---|---|
+| Staircase | 24.3 / 20.5 | 23.6 / 19.9 | 23.6 / 20.6 | 23.3 / 20.3 | 94.8 / 81.2 | at most 22 a corner, started first |
+| Static, 30 samples a corner | 29.4 / 25.8 | 39.1 / 38.9 | 30.7 / 29.8 | 45.5 / 42.3 | 144.7 / 136.8 | at most 35 s a sample, 70 in all |
+| Static, CPU a sample | 59 s / 52 s | 78 s / 78 s | 61 s / 60 s | 91 s / 85 s | 72.4 s / 68.4 s on average | at most 35 s on average |
+| Model, cells and reference | 7.6 / 7.0 | 7.6 / 7.1 | 7.1 / 6.4 | 7.6 / 6.7 | 29.9 / 27.1 | at most 8 a corner |
+| Carrier | 4.5 / 4.5 | 4.5 / 4.5 | 4.5 / 4.5 | 4.6 / 4.3 | 18.2 / 17.7 | at most 6 a corner |
+| Group currents of the drawn core, 30 samples a corner | 2.8 / 2.5 | 7.5 / 6.9 | 2.4 / 2.5 | 5.9 / 5.6 | 18.6 / 17.4 |  |
+| Fault binary_bits_swapped (model rerun) | 7.8 / 6.2 | 7.7 / 6.1 | 7.1 / 6.0 | 7.8 / 6.5 | 30.4 / 24.8 |  |
+| Fault cascode_on_vbn (carrier rerun) | 4.5 / 3.7 | 4.4 / 3.9 | 4.5 / 3.7 | 4.5 / 3.8 | 17.9 / 15.1 |  |
+| All simulations | | | | | 354.6 / 320.0 | |
+
+The phases are timed from the first and last process of each, and the whole run by `/usr/bin/time`.
+
+| Phase | Run 1 | Run 2 | Budget |
+|---|---|---|---|
+| Build, extraction and tests, minutes of wall time to the first simulation of a row | 1.4 | 1.2 | at most 3 |
+| Rows, minutes of wall time | 40.0 | 36.9 | at most 32 |
+| Planted faults, minutes of wall time | 7.2 | 5.9 | at most 12 |
+| Planted faults, CPU minutes | 49.0 | 40.3 | about 60 |
+| Whole run, minutes of wall time | 48.7 | 44.1 | at most 50 |
+| Whole run, CPU minutes | 363 | 327 | at most 320 |
+
+Both runs met the wall time of 50 minutes, and neither met the 320 CPU minutes. The static samples took
+72 and 68 CPU seconds on average against 35, so the rows took 40.0 and 36.9 minutes against 32 (design notes
+6.2); both stand in signoff/pending as static_time and ci_time. The other budgets of each bench and phase were
+met in run 2; in run 1 the staircase, with its 4.5 ps steps, took 23.3 to 24.3 CPU minutes a corner against
+22. The CI run on commit ffa924c, before these changes, took 76 minutes and about 500 CPU minutes, and design
+notes 6.9 gives the history.
