@@ -2108,3 +2108,11 @@ minutes, because the model bench that one of them reruns at four corners is less
 The rows still took 40.0 and 36.9 minutes: the 120 static samples took 145 and 137 CPU minutes, twice their
 budget, and section 6.2 found no lever on them. With them the whole run took 363 and 327 CPU minutes against
 320; the rest of the simulations took 210 and 183 CPU minutes.
+
+A third clean-clone run, timed the same way, checked commit 3a72248, which changes only the documents of
+commit 28af132. It exited 0 with the same verdicts and a values.csv identical to run 2's, and took 45.2
+minutes and 336 CPU minutes (load average 11.7 on average, at most 16.7). Its rows took 37.9 minutes and its
+faults 5.7, the staircase 20.7 to 21.4 CPU minutes a corner, the model bench 6.3 to 6.6, the carrier 3.9 to
+4.1, and the static samples 144 CPU minutes, 72 s a sample, against 137 in run 2 for the same samples. The
+same work varies by about 3% in CPU time from run to run on one machine, so a budget met by less than that
+is not met reliably.

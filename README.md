@@ -189,3 +189,9 @@ Both runs met the wall time of 50 minutes, and neither met the 320 CPU minutes. 
 met in run 2; in run 1 the staircase, with its 4.5 ps steps, took 23.3 to 24.3 CPU minutes a corner against
 22. The CI run on commit ffa924c, before these changes, took 76 minutes and about 500 CPU minutes, and design
 notes 6.9 gives the history.
+
+A third clean-clone run, timed the same way, checked commit 3a72248, which changes only the documents of
+commit 28af132. It exited 0 with the same verdicts and a values.csv identical to run 2's, and took 45.2
+minutes and 336 CPU minutes (load average 11.7, at most 16.7): rows 37.9 minutes, faults 5.7, the staircase
+20.7 to 21.4 CPU minutes a corner and the static samples 72 CPU seconds on average. The same work thus
+varied by 3% in CPU time between two runs on the same machine.
