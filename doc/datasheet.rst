@@ -189,8 +189,9 @@ run on commit 28af132, extracted core).
      - 0.290
      - 0.346
 
-A longer record of 300 samples at slow_cold (`make static300`, extracted core, run once on the present
-circuit) read at most 0.432 LSB of DNL and 0.591 LSB of INL, and no sample failed either row.
+A longer record of 300 samples at slow_cold (`make static300`, extracted core, run once on commit 16793f6, whose
+circuits and static bench differ from commit 28af132 only in comments) read at most 0.432 LSB of DNL and 0.591
+LSB of INL, and no sample failed either row.
 
 The figure shows the DNL and INL of the sample whose worst figure stands closest to its limit in the same CI
 run.
@@ -290,16 +291,15 @@ where L is the code-0 phasor, S is the sum of the phasors of the on cells and S_
 cells. The model is static. It carries no bias memory, so it gives one output per code whatever the code
 before it (section 7 shows the memory of the transistors).
 
-The model bench fits the parameters at each corner from the extracted core. One transient of 202 LO cycles
-holds code 0 for 3 cycles, each binary cell alone for 6, each thermometer cell alone and ten codes for 7 each,
-and reads the fundamental over the last 2 cycles of each. Each cell's phasor is its run alone less the code-0 run, so the leakage is counted once, and
-the feedthrough of the cell's own switch gates, which changes as the cell turns on, stays in its phasor. The
-compression is fitted from codes
-32, 64, 96, 160, 192, 224 and 248, and codes 15, 127 and 240 stay out of the fit as a check. A separate
-whole-circuit run through the decoder holds code 255 for three samples, and the model's code 255 is compared
-with it. The 256-code sweep then runs in Icarus through the decoder, and the AM-AM INL (end-point) and the
-full-code error come from that run. The table gives the figures at each corner (model bench, CI run on commit
-28af132, fitted from the extracted core).
+The model bench fits the parameters at each corner from the extracted core. One transient of 202 LO cycles holds
+code 0 for 3 cycles, each binary cell alone for 6, each thermometer cell alone and ten codes for 7 each, and
+reads the fundamental over the last 2 cycles of each. Each cell's phasor is its run alone less the code-0 run,
+so the leakage is counted once, and the feedthrough of the cell's own switch gates, which changes as the cell
+turns on, stays in its phasor. The compression is fitted from codes 32, 64, 96, 160, 192, 224 and 248, and codes
+15, 127 and 240 stay out of the fit as a check. A separate whole-circuit run through the decoder holds code 255
+for three samples, and the model's code 255 is compared with it. The 256-code sweep then runs in Icarus through
+the decoder, and the AM-AM INL (end-point) and the full-code error come from that run. The table gives the
+figures at each corner (model bench, CI run on commit 28af132, fitted from the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -370,9 +370,9 @@ routing, with the slow and fast Liberty and a 5% derate (flow bench, CI run on c
 
 The drawn core holds the 256 unit sources (each group of 16 common-centroid, with one ring of dummies) and the
 cascode and switch pair of each of the 20 cells, with their tail, gate and output wiring. It measures 217.4 µm
-by 119.2 µm (25,914 µm²), has no DRC error and matches its schematic in LVS (signoff/core.toml in the same CI
-run). The routed decoder measures 95 µm by 95 µm. The bias generator, LO buffer, drivers, charge compensation
-and load pair are not drawn yet, so the area of the whole IP is not known. Area is reported only.
+by 119.2 µm (25,914 µm²), has no DRC error and matches its schematic in LVS (signoff/core.toml in the CI run on
+commit 28af132). The routed decoder measures 95 µm by 95 µm. The bias generator, LO buffer, drivers, charge
+compensation and load pair are not drawn yet, so the area of the whole IP is not known. Area is reported only.
 
 .. image:: core_layout.png
    :width: 90%

@@ -2116,3 +2116,17 @@ faults 5.7, the staircase 20.7 to 21.4 CPU minutes a corner, the model bench 6.3
 4.1, and the static samples 144 CPU minutes, 72 s a sample, against 137 in run 2 for the same samples. The
 same work varies by about 3% in CPU time from run to run on one machine, so a budget met by less than that
 is not met reliably.
+
+The decks and waveforms of run 3 were read at slow_hot, the corner with the least margin. The staircase took
+35,137 time points, its median and largest step at the 5 ps limit, and found its operating point by gmin
+stepping after a first Newton attempt failed on a singular matrix; the carrier and the model decks found theirs
+by source stepping. In that first attempt each rppd resistor printed once that its voltage to the body exceeded
+vmax, which the kit's r3_cmc model leaves at its default of 9.9e9 V, so the warning comes from a diverging
+iterate and not from the solution; it appears at slow_hot and fast_cold, whose resistor corner is best-case, and
+not in the static bench. Over the 8 read cycles of each rising step the fundamental still drifts by up to 0.10
+LSB and by 0.013 LSB in the last cycle, the tail of the bias memory. The memory entries move more: full code
+entered from 0 moves by 0.70 LSB over its read window and by 0.09 LSB in its last cycle, which is the memory the
+function row counts (R10, R13). Between read windows outp dips to 0.33 V for a moment when all cells turn on at
+the step from 0 to 255, which the tails of the off cells, discharged while off, would explain (the deck does not
+save the tails, so this was not checked), and vddd falls to 1.070 V at the step from 255 to 8, against 1.075 V
+inside the read windows, where the R4 check reads it.

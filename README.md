@@ -113,11 +113,11 @@ and the datasheet, section 5, gives the supply power of each.
 
 The charge compensation is what lets the array switch whole cells off. An off cell carries no current, so its
 units and cascode sit in triode, and turning it on returns their channel charge onto the bias lines. Without
-compensation a step from code 0 to 128 left the output 7.3 LSB high in the window where the staircase
-measures it. Each switching cell therefore drives, from its inverted bit, NMOS channels sized at a fixed share
-of its own unit and cascode area, which form as the cell turns on and take up about the same charge. Part of
-that charge is overlap charge, which scales with vddd, so the balance does not hold over the corners (design
-notes 2.21).
+compensation a step from code 0 to 128 left the output 7.3 LSB high in the window where the staircase measures
+it (typical, schematic of an earlier circuit, design notes 2.4). Each switching cell therefore drives, from its
+inverted bit, NMOS channels sized at a fixed share of its own unit and cascode area, which form as the cell
+turns on and take up about the same charge. Part of that charge is overlap charge, which scales with vddd, so
+the balance does not hold over the corners (design notes 2.21).
 
 ## 4 Repository
 
