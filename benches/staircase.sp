@@ -13,7 +13,8 @@ acode [rst_n_d code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0] 
 .model code_source d_source(input_file = "$ROOT/tests/cases/staircase.vec")
 
 * KLU factors this matrix about forty times faster than the default solver, which
-* otherwise spends most of the run in factoring.
+* otherwise spends most of the run in factoring. abstol and vntol, looser than
+* the defaults, stay 200 and 100 times below an LSB (20 uA, 1 mV a side).
 .option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 
 .control

@@ -2042,80 +2042,22 @@ the staircases, sharing the cores with more jobs, took 48 minutes of wall time i
 fault reruns, with four cores each, took 21 minutes. The model bench took 15 to 17 CPU minutes a corner, and
 its fault rerun as much again.
 
-With the benches of sections 6.2 to 6.8 two clean-clone CI runs were timed with `/usr/bin/time` around
-`.ci/run`, with an empty HOME and the shared folder beside the clone, on the 8-core machine of the project.
-The CPU times of each bench come from the CPU record that `.ci/run` keeps of every process in the project and
-in signoff's copies of it, and the phases from the first and last process of each.
+With the benches of sections 6.2 to 6.8 three clean-clone CI runs were timed: run 1 on commit dd331c1, with
+the staircase steps of ST2 (4.5 ps), run 2 on commit 28af132, with those of ST3 (5 ps), and run 3 on commit
+3a72248, which changes only the documents of run 2. README section 5 gives how they were run, their verdicts,
+the load seen, and the CPU minutes of each bench and the wall time of each phase; this section gives only what
+those figures show.
 
-Both exited 0, with the same verdicts as the run on commit ffa924c: SIGNOFF PASS on the drawn core, and SIGNOFF
-OPEN on the whole circuit with only the function row failing and all three planted faults caught. Run 1 is on
-commit dd331c1, with the staircase steps of run ST2 (4.5 ps), and run 2 on commit 28af132, with those of ST3
-(5 ps). Nothing else ran on the machine; the load average was 11.7 and 11.6 on average (at most 16.8 and
-16.6), the runs' own jobs (12 for the whole circuit and 1 for the drawn core on 8 cores). Run 2 ran on a newly
-started machine of the same kind, where the same 120 static samples took 137 CPU minutes against 145 in run 1.
-Run 2's values.csv matches run 1's to the digit except for the staircase rows, which moved by at most 0.008 LSB
-and 0.020°.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 30
-
-   * - Figure
-     - Run 1
-     - Run 2
-     - Budget
-   * - Whole run, minutes of wall time
-     - 48.7
-     - 44.1
-     - at most 50
-   * - Whole run, CPU minutes
-     - 363
-     - 327
-     - at most 320
-   * - Build, extraction and tests, minutes of wall time
-     - 1.4
-     - 1.2
-     - at most 3
-   * - Rows, minutes of wall time
-     - 40.0
-     - 36.9
-     - at most 32
-   * - Planted faults, minutes of wall time
-     - 7.2
-     - 5.9
-     - at most 12
-   * - Staircase, CPU minutes a corner
-     - 23.3 to 24.3
-     - 19.9 to 20.6
-     - at most 22
-   * - Model bench, CPU minutes a corner
-     - 7.1 to 7.6
-     - 6.4 to 7.1
-     - at most 8
-   * - Carrier, CPU minutes a corner
-     - 4.5 to 4.6
-     - 4.3 to 4.5
-     - at most 6
-   * - Static, CPU seconds a sample on average
-     - 72
-     - 68
-     - at most 35
-
-The staircase of run 1 took 1 to 2 CPU minutes a corner more than the same deck had taken with three or four
-runs on the machine (ST2), because 12 jobs shared the 8 cores. Run 2's 5 ps steps brought it to 19.9 to 20.6,
-under the budget, against 18.9 to 19.6 for ST3 with four runs on the machine. The faults took 7.2 and 5.9
+Run 1's staircase took 1 to 2 CPU minutes a corner more than the same deck had taken with three or four runs
+on the machine (ST2), because 12 jobs shared the 8 cores. Run 2's 5 ps steps brought it to 19.9 to 20.6, under
+the budget of 22, against 18.9 to 19.6 for ST3 with four runs on the machine. The faults took 7.2, 5.9 and 5.7
 minutes, because the model bench that one of them reruns at four corners is less than half as long as before.
-The rows still took 40.0 and 36.9 minutes: the 120 static samples took 145 and 137 CPU minutes, twice their
-budget, and section 6.2 found no lever on them. With them the whole run took 363 and 327 CPU minutes against
-320; the rest of the simulations took 210 and 183 CPU minutes.
-
-A third clean-clone run, timed the same way, checked commit 3a72248, which changes only the documents of
-commit 28af132. It exited 0 with the same verdicts and a values.csv identical to run 2's, and took 45.2
-minutes and 336 CPU minutes (load average 11.7 on average, at most 16.7). Its rows took 37.9 minutes and its
-faults 5.7, the staircase 20.7 to 21.4 CPU minutes a corner, the model bench 6.3 to 6.6, the carrier 3.9 to
-4.1, and the static samples 144 CPU minutes, 72 s a sample, against 137 in run 2 for the same samples. The
-same work varies by about 3% in CPU time from run to run on one machine, so a budget met by less than that
-is not met reliably.
+The rows still took 36.9 to 40.0 minutes against 32: the 120 static samples took 137 to 145 CPU minutes, twice
+their budget, and section 6.2 found no lever on them. With them the whole run took 327 to 363 CPU minutes
+against 320; the rest of the simulations took 183 CPU minutes in run 2. Run 2 ran on a newly started machine
+of the same kind, where the same static samples took 137 CPU minutes against 145 in run 1, and run 3, on that
+machine, took 336 CPU minutes for the work that took run 2 327: the same work varies by about 3% from run to
+run on one machine, so a budget met by less than that is not met reliably.
 
 The decks and waveforms of run 3 were read at slow_hot, the corner with the least margin. The staircase took
 35,137 time points, its median and largest step at the 5 ps limit, and found its operating point by gmin
