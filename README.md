@@ -88,11 +88,11 @@ bench with 300 mismatch samples at slow_cold.
 ### What a change costs
 
 A change lands only through a whole CI run. Run 2 of section 5, on commit 28af132, took 327 CPU minutes, which
-took 44.1 minutes on this project's 8 cores. On a machine with fewer cores the same work takes at least its
-CPU minutes over the cores: at least 82 minutes on 4 cores and 164 on 2, past the 120 minutes after
-which a CI run does not land. One bench at one corner costs, in CPU minutes of that run: the staircase
-19.9 to 20.6, the model bench 6.4 to 7.1, the carrier 4.3 to 4.5, and a static sample 0.9 to 1.4 (30 samples a
-corner in CI). `make typical` took 34 CPU minutes.
+took 44.1 minutes on this project's 8 cores (runs 3 and 4 of the same work took 336 and 304). On a machine with
+fewer cores the same work takes at least its CPU minutes over the cores: at least 82 minutes on 4 cores, inside
+the 120 minutes after which a CI run does not land, and at least 164 on 2, past them. One bench at one corner
+costs, in CPU minutes of that run: the staircase 19.9 to 20.6, the model bench 6.4 to 7.1, the carrier 4.3 to
+4.5, and a static sample 0.9 to 1.4 (30 samples a corner in CI). `make typical` took 34 CPU minutes.
 
 ## 3 Design
 
@@ -190,8 +190,12 @@ met in run 2; in run 1 the staircase, with its 4.5 ps steps, took 23.3 to 24.3 C
 22. The CI run on commit ffa924c, before these changes, took 76 minutes and about 500 CPU minutes, and design
 notes 6.9 gives the history.
 
-A third clean-clone run, timed the same way, checked commit 3a72248, which changes only the documents of
-commit 28af132. It exited 0 with the same verdicts and a values.csv identical to run 2's, and took 45.2
-minutes and 336 CPU minutes (load average 11.7, at most 16.7): rows 37.9 minutes, faults 5.7, the staircase
-20.7 to 21.4 CPU minutes a corner and the static samples 72 CPU seconds on average. The same work thus
-varied by 3% in CPU time between two runs on the same machine.
+Two more clean-clone runs, timed the same way on the same machine as run 2, checked the commits that
+followed, which change only documents and deck comments; each exited 0 with the same verdicts and a
+values.csv identical to run 2's. Run 3, on commit 3a72248, took 45.2 minutes and 336 CPU minutes (load
+average 11.7, at most 16.7): rows 37.9 minutes, faults 5.7, the staircase 20.7 to 21.4 CPU minutes a corner
+and the static samples 72 CPU seconds on average. Run 4, on commit b2e2c02 with `HOME` set empty, took 40.8
+minutes and 304 CPU minutes (load average 11.7, at most 16.5): rows 33.9 minutes, faults 5.5, the staircase
+18.0 to 19.0 CPU minutes a corner and the static samples 64 CPU seconds on average. The same work thus took
+304 to 336 CPU minutes over runs 2 to 4, a spread of 10%, so a budget met by less than that is not met
+reliably; run 4 alone met the 320 CPU minutes, and no run met the 32 minutes of the rows.
