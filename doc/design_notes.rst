@@ -2042,23 +2042,28 @@ the staircases, sharing the cores with more jobs, took 48 minutes of wall time i
 fault reruns, with four cores each, took 21 minutes. The model bench took 15 to 17 CPU minutes a corner, and
 its fault rerun as much again.
 
-With the benches of sections 6.2 to 6.8 four clean-clone CI runs were timed: run 1 on commit dd331c1, with the
-staircase steps of ST2 (4.5 ps), run 2 on commit 28af132, with those of ST3 (5 ps), and runs 3 and 4 on commits
-3a72248 and b2e2c02, which change only the documents of run 2 and the comments of its decks. README section 5
-gives how they were run, their verdicts, the load seen, and the CPU minutes of each bench and the wall time of
-each phase; this section gives only what those figures show.
+With the benches of sections 6.2 to 6.8 five clean-clone CI runs were timed: run 1 on commit dd331c1, with the
+staircase steps of ST2 (4.5 ps), run 2 on commit 28af132, with those of ST3 (5 ps), and runs 3 to 5 on commits
+3a72248, b2e2c02 and d12df3c, which change only the documents of run 2 and the comments of its decks. README
+section 5 gives how they were run, their verdicts, the load seen, and the CPU minutes of each bench and the wall
+time of each phase; this section gives only what those figures show.
 
 Run 1's staircase took 1 to 2 CPU minutes a corner more than the same deck had taken with three or four runs on
 the machine (ST2), because 12 jobs shared the 8 cores. Run 2's 5 ps steps brought it to 19.9 to 20.6, under the
 budget of 22, against 18.9 to 19.6 for ST3 with four runs on the machine. The faults took 5.5 to 7.2 minutes,
 because the model bench that one of them reruns at four corners is less than half as long as before. The rows
 still took 33.9 to 40.0 minutes against 32: the 120 static samples took 128 to 145 CPU minutes, twice their
-budget, and section 6.2 found no lever on them. With them the whole run took 304 to 363 CPU minutes against
-320; the rest of the simulations took 183 CPU minutes in run 2. Run 2 ran on a newly started machine of the
-same kind, where the same static samples took 137 CPU minutes against 145 in run 1, and runs 3 and 4, on that
+budget, and section 6.2 found no lever on them. With them the whole run took 304 to 363 CPU minutes against 320;
+the rest of the simulations took 183 CPU minutes in run 2. Run 2 ran on a newly started machine of the same
+kind, where the same static samples took 137 CPU minutes against 145 in run 1, and runs 3 and 4, on that
 machine, took 336 and 304 CPU minutes for the work that took run 2 327: the same work varies by 10% from run to
 run on one machine, so a budget met by less than that is not met reliably. Run 4 alone met the 320 CPU minutes,
-with rows of 33.9 minutes, still over 32.
+with rows of 33.9 minutes, still over 32. A fifth run, on commit d12df3c (documents only), took 52.2 minutes and
+384 CPU minutes for the same work and the same values: most benches took 20 to 40% more CPU time than in run 4,
+with the load of the run's own jobs and 320 s of steal time counted since the machine started (under 2% of the
+run's CPU time), so the machine itself ran slower. Over runs 2 to 5 the same work took 40.8 to 52.2 minutes and
+304 to 384 CPU minutes; on this machine neither the 50 minutes nor the 320 CPU minutes holds reliably with the
+static bench as it is.
 
 The decks and waveforms of run 3 were read at slow_hot, the corner with the least margin. The staircase took
 35,137 time points, its median and largest step at the 5 ps limit, and found its operating point by gmin

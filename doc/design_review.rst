@@ -183,6 +183,6 @@ which is not built yet, so the table does not carry them.
        notes 6.3 to 6.8); no circuit changed. Timed clean-clone runs on commits dd331c1 and 28af132: 48.7
        and 44.1 minutes, 363 and 327 CPU minutes; rows 40.0 and 36.9 minutes, faults 7.2 and 5.9; the
        static bench, at 72 and 68 CPU seconds a sample, keeps the rows and the CPU total over budget (listed
-       as pending). Two later runs of the same benches took 336 and 304 CPU minutes, with rows of 37.9 and
-       33.9 minutes.
+       as pending). Three later runs of the same benches took 336, 304 and 384 CPU minutes and 45.2, 40.8 and
+       52.2 minutes, with rows of 37.9, 33.9 and 42.5 minutes.
      - two timed clean-clone CI runs (README, section 5; design notes 6.9)

@@ -88,11 +88,11 @@ bench with 300 mismatch samples at slow_cold.
 ### What a change costs
 
 A change lands only through a whole CI run. Run 2 of section 5, on commit 28af132, took 327 CPU minutes, which
-took 44.1 minutes on this project's 8 cores (runs 3 and 4 of the same work took 336 and 304). On a machine with
-fewer cores the same work takes at least its CPU minutes over the cores: at least 82 minutes on 4 cores, inside
-the 120 minutes after which a CI run does not land, and at least 164 on 2, past them. One bench at one corner
-costs, in CPU minutes of that run: the staircase 19.9 to 20.6, the model bench 6.4 to 7.1, the carrier 4.3 to
-4.5, and a static sample 0.9 to 1.4 (30 samples a corner in CI). `make typical` took 34 CPU minutes.
+took 44.1 minutes on this project's 8 cores (runs 3 to 5 of the same work took 336, 304 and 384). On a machine
+with fewer cores the same work takes at least its CPU minutes over the cores: at least 82 minutes on 4 cores,
+inside the 120 minutes after which a CI run does not land, and at least 164 on 2, past them. One bench at one
+corner costs, in CPU minutes of that run: the staircase 19.9 to 20.6, the model bench 6.4 to 7.1, the carrier
+4.3 to 4.5, and a static sample 0.9 to 1.4 (30 samples a corner in CI). `make typical` took 34 CPU minutes.
 
 ## 3 Design
 
@@ -199,3 +199,13 @@ minutes and 304 CPU minutes (load average 11.7, at most 16.5): rows 33.9 minutes
 18.0 to 19.0 CPU minutes a corner and the static samples 64 CPU seconds on average. The same work thus took
 304 to 336 CPU minutes over runs 2 to 4, a spread of 10%, so a budget met by less than that is not met
 reliably; run 4 alone met the 320 CPU minutes, and no run met the 32 minutes of the rows.
+
+Run 5, on commit d12df3c (documents only), was the last check before its own figures were committed. It exited 0
+with the same verdicts and a values.csv identical to run 2's, but took 52.2 minutes and 384 CPU minutes (load
+average 11.5, at most 16.3, the run's own jobs): rows 42.5 minutes, faults 8.3, the staircase 22.5 to 23.2 CPU
+minutes a corner, the model bench 8.2 to 8.5, the carrier 4.9 to 5.3 and the static samples 77 CPU seconds on
+average. Most benches took 20 to 40% more CPU time than in run 4 for the same work (the typical static and
+group-current samples about the same), so the machine ran slower, not the benches; it counted 320 s of steal
+time since it started, under 2% of the run's CPU time. Run 5 missed the 50 minutes, and over runs 2 to 5 the
+same work took 40.8 to 52.2 minutes and 304 to 384 CPU minutes, so on this machine neither the wall time nor the
+CPU budget is met reliably.
