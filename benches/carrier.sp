@@ -94,6 +94,7 @@ end
 
 wrdata carrier.dat v(clk) v(outp) v(outn) v(xdut.vbn) v(vdda_src) i(vsup_a) v(vddd_src) i(vsup_d)
 + v(replica_top) v(replica_p) v(replica_n) i(vreplica) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3) v(xdut.gp_t1) v(xdut.gn_t1) v(xdut.gp_b8) v(xdut.gn_b8) v(xdut.gp_b1) v(xdut.gn_b1)
++ v(xdut.xcore.tail_t1) v(xdut.xcore.tail_b8) v(xdut.xcore.tail_b1)
 + margin_t1 margin_t2 margin_t3 margin_t4 margin_t5 margin_t6 margin_t7 margin_t8 margin_t9 margin_t10 margin_t11 margin_t12 margin_t13 margin_t14 margin_t15 margin_b8 margin_b4 margin_b2 margin_b1
 .endc
 

@@ -25,7 +25,7 @@ save v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(the
 * ngspice cuts trtol to 1 when a circuit holds XSPICE devices, unless xtrtol is set.
 * A 5 ps largest step reads every step within 0.02 LSB and 0.03 deg of 4 ps steps.
 set xtrtol=7
-tran 1p 153.9656n 0 5p
+tran 1p 160.6323n 0 5p
 wrdata staircase.dat v(clk) v(outp) v(outn) v(xdut.lo_p) v(lo_src_p) v(vddd) v(vddd_src)
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(bin0) v(bin1) v(bin2) v(bin3)
 .endc

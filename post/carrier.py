@@ -43,11 +43,43 @@ def crossing_share(time, first, second, supply):
     return float(np.min(np.interp(times, time, first)) / supply)
 
 
+def cycle_spans(start, stop):
+    """Whole LO cycles of a window, as (start, stop) pairs."""
+    count = round((stop - start) / LO_PERIOD)
+    return [(start + index * LO_PERIOD, start + (index + 1) * LO_PERIOD) for index in range(count)]
+
+
+def negative_share(time, margin, spans):
+    """Largest share of one LO cycle in which a margin is below zero."""
+    worst = 0.0
+    for start, stop in spans:
+        inside = window(time, start, stop)
+        step = np.diff(time[inside])
+        below = (margin[inside][:-1] + margin[inside][1:]) / 2 < 0
+        worst = max(worst, float(np.sum(step[below]) / (stop - start)))
+    return worst
+
+
+def swing(time, value, spans):
+    """Largest peak-to-peak excursion of a node over one LO cycle."""
+    return max(float(np.ptp(value[window(time, start, stop)])) for start, stop in spans)
+
+
+def margin_at_top(time, margin, first, second):
+    """Least margin halfway between successive crossings of a cell's two gates, where one gate is at its top."""
+    difference = first - second
+    times = np.sort(np.concatenate([crossings(time, difference, 0.0, True), crossings(time, difference, 0.0, False)]))
+    if len(times) < 3:
+        raise BadData("the gates cross fewer than three times")
+    return float(np.min(np.interp((times[:-1] + times[1:]) / 2, time, margin)))
+
+
 def figures(path, names):
     gate_names = [name for name in names if name.startswith("v(xdut.gp_")]
     margin_names = [name for name in names if name.startswith("margin_")]
-    if not gate_names or not margin_names:
-        raise BadData(f"{path}: no gate or margin columns")
+    tail_names = [name for name in names if name.startswith("v(xdut.xcore.tail_")]
+    if not gate_names or not margin_names or not tail_names:
+        raise BadData(f"{path}: no gate, margin or tail columns")
     columns = read_table(path, ["time", "v(clk)", "v(outp)", "v(outn)", "v(xdut.vbn)", *SUPPLY_COLUMNS,
                                 *REPLICA_COLUMNS, *bit_names(), *names])
     time, supply = columns["time"], float(np.mean(columns["v(vddd_src)"]))
@@ -81,6 +113,11 @@ def figures(path, names):
     rises, falls = [edge[0] for edge in edges], [edge[1] for edge in edges]
     load = load_pair_ohm(columns)
 
+    # margins over the cycles of the full-code window, timed by the first cell's gates
+    spans = cycle_spans(full.start, full.stop)
+    reference = gate_names[0]
+    positive, negative = columns[reference][inside], columns[reference.replace("gp_", "gn_")][inside]
+
     return {
         "pout_dbm": dbm(carrier, load),
         "leak_dbc": float(20 * np.log10(ratio)),
@@ -88,6 +125,10 @@ def figures(path, names):
         "power_mw": float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3),
         "vbn_drift_mv": float(abs(np.mean(vbn[first]) - np.mean(vbn[last])) * 1e3),
         "tail_margin_mv": float(min(np.min(columns[name][inside]) for name in margin_names) * 1e3),
+        "tail_margin_top_mv": min(margin_at_top(time[inside], columns[name][inside], positive, negative)
+                                  for name in margin_names) * 1e3,
+        "tail_negative_pct": max(negative_share(time, columns[name], spans) for name in margin_names) * 100,
+        "tail_swing_mv": max(swing(time, columns[name], spans) for name in tail_names) * 1e3,
         "gate_rise_ps": None if None in rises else max(rises),
         "gate_fall_ps": None if None in falls else max(falls),
         "gate_cross_pct": min(edge[2] for edge in edges) * 100,
@@ -101,7 +142,8 @@ def main():
     try:
         with open(run_folder() / "carrier.dat") as table:
             names = table.readline().split()
-        found = figures(run_folder() / "carrier.dat", [name for name in names if name.startswith(("v(xdut.g", "margin_"))])
+        found = figures(run_folder() / "carrier.dat",
+                        [name for name in names if name.startswith(("v(xdut.g", "margin_", "v(xdut.xcore.tail_"))])
     except (BadData, OSError) as error:
         print(f"carrier post: {error}", file=sys.stderr)
         return 1

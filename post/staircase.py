@@ -36,6 +36,18 @@ def amplitude_error_lsb(phasors, codes, full):
     return [(abs(phasor) - code * lsb) / lsb for phasor, code in zip(phasors, codes)]
 
 
+def memory_lsb(step_codes, step_errors, jump_codes, jump_errors):
+    """Largest distance of a code entered by a large step from the same code on the rising staircase.
+
+    Codes between the staircase's steps are compared with its error interpolated between them."""
+    if not jump_codes:
+        raise BadData("the run holds no code entered by a large step")
+    if any(code < step_codes[0] or code > step_codes[-1] for code in jump_codes):
+        raise BadData(f"a step to a code outside the staircase {step_codes[0]} to {step_codes[-1]}")
+    reference = np.interp(jump_codes, step_codes, step_errors)
+    return float(np.max(np.abs(np.array(jump_errors) - reference)))
+
+
 def figures(path):
     columns = read_table(path, ["time", "v(clk)", "v(outp)", "v(outn)", "v(xdut.lo_p)", "v(lo_src_p)",
                                 "v(vddd)", "v(vddd_src)", *bit_names()])
@@ -75,6 +87,7 @@ def figures(path):
         "ampm_deg": max(abs(value) for value in phases[:len(steps)]),
         "amam_error_lsb": max(abs(value) for value in errors),
         "amam_jump_lsb": max((abs(value) for value in errors[len(steps):]), default=0.0),
+        "memory_lsb": memory_lsb(STAIRCASE, errors[:len(steps)], [sample.code for sample in jumps], errors[len(steps):]),
         "phase_code8_deg": phases[0],
         "vddd_min_v": float(np.min(columns["v(vddd)"][settled])),
         "lo_arrival_ps": float(np.mean(arrivals)),

@@ -140,6 +140,7 @@ def test_staircase_known_amplitude_and_phase(tmp_path, monkeypatch):
     assert found["phase_code8_deg"] == pytest.approx(5.0, abs=0.1)
     assert found["amam_error_lsb"] == pytest.approx(1.5, abs=0.05)
     assert found["amam_jump_lsb"] == pytest.approx(1.5, abs=0.05)
+    assert found["memory_lsb"] == pytest.approx(1.5, abs=0.05)
     assert found["lo_arrival_ps"] == pytest.approx(40.0, abs=1.0)
     assert found["vddd_min_v"] == pytest.approx(SUPPLY - 0.01)
 
@@ -152,6 +153,36 @@ def test_staircase_phase_sign_in_both_orders(tmp_path, monkeypatch):
         found = staircase.figures(tmp_path / "staircase.dat")
         assert found["ampm_deg"] == pytest.approx(4.0, abs=0.1)
         assert found["phase_code8_deg"] == pytest.approx(eight, abs=0.1)
+
+
+def test_staircase_memory_against_the_bowed_staircase_in_both_orders(tmp_path, monkeypatch):
+    # the staircase reads +1 LSB at 123 and +2 LSB at 140, so it stands at 1 + 5/17 LSB at 128
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    sequence = [0, 8, 8, *staircase.STAIRCASE[1:], 8, 0, 0, 255, 128, 0, 0, 128]
+    lsb = 0.8 / 255
+    for from_full, from_zero in ((0.3, -0.9), (-0.9, 0.3)):
+        entries = iter([from_full, from_zero])
+        levels = []
+        for index, code in enumerate(sequence):
+            bow = {123: 1.0, 140: 2.0}.get(code, 0.0)
+            if index > len(staircase.STAIRCASE) + 1 and code == 128:
+                bow = 1 + 5 / 17 + next(entries)
+            levels.append(code * lsb + bow * lsb)
+        run = synthetic_run(list(range(len(sequence))), lambda index: levels[index], lambda index: 0.0, lo_columns)
+        codes = np.array(sequence)[np.clip(np.searchsorted(100e-12 + SAMPLE * np.arange(len(sequence) + 1),
+                                                           run["time"], side="right") - 1, 0, len(sequence) - 1)]
+        bits = np.array([bits_of(value) for value in range(256)])[codes]
+        for position, name in enumerate(bit_names()):
+            run[name] = bits[:, position]
+        write_table(tmp_path / "staircase.dat", run)
+        found = staircase.figures(tmp_path / "staircase.dat")
+        assert found["memory_lsb"] == pytest.approx(0.9, abs=0.03)
+        assert found["amam_error_lsb"] == pytest.approx(2.0, abs=0.03)
+
+
+def test_staircase_memory_of_a_code_off_the_staircase_fails():
+    with pytest.raises(BadData):
+        staircase.memory_lsb(staircase.STAIRCASE, [0.0] * len(staircase.STAIRCASE), [4], [0.0])
 
 
 def test_staircase_without_its_steps_fails(tmp_path, monkeypatch):
@@ -174,14 +205,23 @@ def carrier_columns(time):
             "v(vddd_src)": SUPPLY * flat, "i(vsup_d)": -0.004 * flat, "v(replica_top)": 1.2 * flat,
             "v(replica_p)": 1.2 - 50.0 * 0.003 * flat, "v(replica_n)": 1.2 - 50.0 * 0.003 * flat,
             "i(vreplica)": -0.006 * flat, "v(xdut.gp_t1)": gate, "v(xdut.gn_t1)": twin,
-            "margin_t1": 0.12 + 0.01 * np.sin(time * 1e10)}
+            "margin_t1": 0.12 + 0.01 * np.sin(time * 1e10), "v(xdut.xcore.tail_t1)": 0.4 * flat}
+
+
+def dip(time, depth, width):
+    """A triangular dip of the given depth and half width (in LO cycles) at each gate crossing."""
+    phase = (time % LO_PERIOD) / LO_PERIOD
+    return sum(depth * np.clip(1 - np.abs(phase - centre) / width, 0, 1) for centre in (0.25, 0.75))
+
+
+CARRIER_NAMES = ["v(xdut.gp_t1)", "v(xdut.gn_t1)", "margin_t1", "v(xdut.xcore.tail_t1)"]
 
 
 def test_carrier_known_power_and_leakage(tmp_path):
     codes = [0, 255, 255, 255, 0, 0]
     amplitude = {255: 0.4, 0: 0.4 * 10 ** (-45 / 20)}
     write_table(tmp_path / "carrier.dat", synthetic_run(codes, amplitude.get, lambda code: 0.0, carrier_columns))
-    found = carrier.figures(tmp_path / "carrier.dat", ["v(xdut.gp_t1)", "v(xdut.gn_t1)", "margin_t1"])
+    found = carrier.figures(tmp_path / "carrier.dat", CARRIER_NAMES)
     assert found["load_pair_ohm"] == pytest.approx(100.0)
     assert found["pout_dbm"] == pytest.approx(10 * np.log10(0.4 ** 2 / 200 / 1e-3), abs=0.02)
     assert found["leak_dbc"] == pytest.approx(-45.0, abs=0.05)
@@ -204,7 +244,7 @@ def test_carrier_gate_that_never_falls_gives_no_edge(tmp_path):
 
     codes = [0, 255, 255, 255, 0, 0]
     write_table(tmp_path / "carrier.dat", synthetic_run(codes, lambda code: 0.4, lambda code: 0.0, shallow))
-    found = carrier.figures(tmp_path / "carrier.dat", ["v(xdut.gp_t1)", "v(xdut.gn_t1)", "margin_t1"])
+    found = carrier.figures(tmp_path / "carrier.dat", CARRIER_NAMES)
     assert found["gate_rise_ps"] is None and found["gate_fall_ps"] is None
     assert found["gate_low_pct"] == pytest.approx(30.0, abs=0.1)
 
@@ -212,4 +252,31 @@ def test_carrier_gate_that_never_falls_gives_no_edge(tmp_path):
 def test_carrier_without_code_zero_fails(tmp_path):
     write_table(tmp_path / "carrier.dat", synthetic_run([0, 255, 255, 255], lambda code: 0.4, lambda code: 0.0, carrier_columns))
     with pytest.raises(BadData):
-        carrier.figures(tmp_path / "carrier.dat", ["v(xdut.gp_t1)", "v(xdut.gn_t1)", "margin_t1"])
+        carrier.figures(tmp_path / "carrier.dat", CARRIER_NAMES)
+
+
+def test_carrier_margin_share_top_and_swing_in_both_orders(tmp_path):
+    # margins 0.1 V, dipping by 0.3 V over 0.05 cycles at each crossing: negative for 2/3 of each dip
+    codes = [0, 255, 255, 255, 0, 0]
+    for shallow, deep in (("margin_t1", "margin_b1"), ("margin_b1", "margin_t1")):
+        def columns(time):
+            found = carrier_columns(time)
+            found[shallow] = 0.1 - dip(time, 0.15, 0.05)
+            found[deep] = 0.1 - dip(time, 0.3, 0.05)
+            ripple = np.sin(2 * np.pi * LO_HZ * time)
+            found["v(xdut.xcore.tail_t1)"] = 0.4 + (0.05 if deep == "margin_t1" else 0.02) * ripple
+            found["v(xdut.xcore.tail_b1)"] = 0.4 + (0.02 if deep == "margin_t1" else 0.05) * ripple
+            return found
+
+        write_table(tmp_path / "carrier.dat", synthetic_run(codes, lambda code: 0.4, lambda code: 0.0, columns))
+        found = carrier.figures(tmp_path / "carrier.dat", CARRIER_NAMES + ["margin_b1", "v(xdut.xcore.tail_b1)"])
+        assert found["tail_margin_mv"] == pytest.approx(-200.0, abs=5.0)
+        assert found["tail_margin_top_mv"] == pytest.approx(100.0, abs=1.0)
+        assert found["tail_negative_pct"] == pytest.approx(100 * 2 * 2 * 0.05 * (1 - 0.1 / 0.3), abs=0.3)
+        assert found["tail_swing_mv"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_carrier_without_tail_columns_fails(tmp_path):
+    write_table(tmp_path / "carrier.dat", synthetic_run([0, 255, 255, 255, 0, 0], lambda code: 0.4, lambda code: 0.0, carrier_columns))
+    with pytest.raises(BadData):
+        carrier.figures(tmp_path / "carrier.dat", CARRIER_NAMES[:3])

@@ -10,11 +10,12 @@ FIRST_EDGE = LO_PERIOD + 100e-12 + 31.25e-12 / 2
 
 SEQUENCES = {
     "carrier": [255, 255, 255, 0, 0],
-    # Code 8, read in its first sample, and the rising staircase. Then the memory of large steps: code 128
-    # entered from 255 and from a settled 0, full code entered from 0, and code 8 from full code.
+    # Code 8, read in its first sample, and the rising staircase. Then the memory of large steps: code 8
+    # entered from the staircase's settled full code, full code from a settled 0, and code 128 from 255
+    # and from a settled 0.
     # The model's reference: full code held as long as in the carrier bench.
     "model_reference": [255, 255, 255],
-    "staircase": [8, 24, 41, 57, 74, 90, 107, 123, 140, 156, 173, 189, 206, 222, 239, 255, 128, 0, 0, 128, 0, 255, 8],
+    "staircase": [8, 24, 41, 57, 74, 90, 107, 123, 140, 156, 173, 189, 206, 222, 239, 255, 8, 0, 0, 255, 128, 0, 0, 128],
 }
 
 
