@@ -25,15 +25,15 @@ xpcasc  vcas   pfeed  pcas   vdda sg13_lv_pmos w=40u   l=0.3u   m=4      $ copie
 xpcas   pcas   pgate  vdda   vdda sg13_lv_pmos w=40u   l=0.5u   m=4      $ 2 times xpdio, 0.1 mA into 5 cascode copies
 
 * vbn diode branch
-xcasb   vbn    vcas   ybn    vss  sg13_lv_nmos w=8u    l=0.2u   m=20     $ array cascode density
+xcasb   vbn    vcas   ybn    vss  sg13_lv_nmos w=6u    l=0.2u   m=20     $ array cascode density
 xbotb   ybn    vbn    vss    vss  sg13_lv_nmos w=10u   l=1.2u   m=20     $ 20 array units at 20 uA, g_m 4.2 mS at slow_hot, 6.6 mS at slow_cold
 
 * vcas diode
 * The drain level is an rppd drop plus the PTAT drop of xvcasb, so that it
 * rises toward hot with the unit V_DSAT.
-xvcast  vcas   vcas   yvcas  vss  sg13_lv_nmos w=8u    l=0.2u   m=5      $ array cascode density, 20 uA per copy
+xvcast  vcas   vcas   yvcas  vss  sg13_lv_nmos w=6u    l=0.2u   m=5      $ array cascode density, 20 uA per copy
 xvcasb  yvcas  vcas   rvcas  vss  sg13_lv_nmos w=12u   l=2u     m=5      $ PTAT part of the drain level
-xrvcas  rvcas  vss    vss    rppd         w=4u    l=24u    b=0      $ fixed part, array drain 0.18 V at slow_cold
+xrvcas  rvcas  vss    vss    rppd         w=4u    l=24u    b=0      $ fixed part, array drain 0.19 V at slow_cold
 
 * decoupling
 xcbn    vbn    vss    cap_cmim     w=41u   l=41u    m=4                $ 10 pF beside the array gates
