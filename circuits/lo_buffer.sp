@@ -4,43 +4,53 @@
 
 .subckt lo_buffer lo_in_p lo_in_n lo_p lo_n vddd vss
 
-* Three inverting stages per phase, so each output chain starts from the
-* opposite input. lo_p is in phase with lo_in_p, and the drivers' single NOR
-* stage takes the opposite phase, so gp is high while lo_in_p is high.
+* Two inverting stages per phase and an output NAND. Each output is the OR of
+* its phase and a copy one inverter later, taken from the other chain, so it
+* rises with the early copy and falls with the late one. The drivers' gates
+* follow it, so the rising gate leads the falling one by the inverter delay,
+* which tracks the edges over the corners and lifts the crossing. lo_p is high
+* while lo_in_p is high.
 * The output stage carries no cross-coupling, because a latch there fights
-* every edge. Its PMOS is not made weaker for a higher gate crossing, because a
-* slow LO rise left the switch gates at 20% of vddd at slow_hot.
+* every edge.
 
 * ----------------------------------------------------------------------------
 * Positive chain
 * ----------------------------------------------------------------------------
 xp1n    p_a    lo_in_n vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 xp1p    p_a    lo_in_n vddd  vddd sg13_lv_pmos w=4u   l=0.13u ng=2
-xp2n    p_b    p_a     vss   vss  sg13_lv_nmos w=7u   l=0.13u ng=4
-xp2p    p_b    p_a     vddd  vddd sg13_lv_pmos w=14u  l=0.13u ng=7
-xp3n    lo_p   p_b     vss   vss  sg13_lv_nmos w=28u  l=0.13u ng=14  $ 0.37 pF of driver LO pins and wire
-xp3p    lo_p   p_b     vddd  vddd sg13_lv_pmos w=56u  l=0.13u ng=28  $ twice the NMOS, so the LO keeps its duty
+xp2n    p_b    p_a     vss   vss  sg13_lv_nmos w=8u   l=0.13u ng=4
+xp2p    p_b    p_a     vddd  vddd sg13_lv_pmos w=16u  l=0.13u ng=8
+xp3d    q_p    n_b     vss   vss  sg13_lv_nmos w=6u   l=0.13u ng=3   $ its delay is the lead at the LO
+xp3e    q_p    n_b     vddd  vddd sg13_lv_pmos w=12u  l=0.13u ng=6
+xp4a    lo_p   p_b     vddd  vddd sg13_lv_pmos w=40u  l=0.13u ng=20   $ early input, sets the rise
+xp4b    lo_p   q_p     vddd  vddd sg13_lv_pmos w=6u   l=0.13u ng=3   $ holds lo_p high until q_p rises
+xp4c    lo_p   q_p     p_m   vss  sg13_lv_nmos w=32u  l=0.13u ng=16   $ late input next to the output
+xp4d    p_m    p_b     vss   vss  sg13_lv_nmos w=32u  l=0.13u ng=16
 
 * ----------------------------------------------------------------------------
 * Negative chain
 * ----------------------------------------------------------------------------
 xn1n    n_a    lo_in_p vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 xn1p    n_a    lo_in_p vddd  vddd sg13_lv_pmos w=4u   l=0.13u ng=2
-xn2n    n_b    n_a     vss   vss  sg13_lv_nmos w=7u   l=0.13u ng=4
-xn2p    n_b    n_a     vddd  vddd sg13_lv_pmos w=14u  l=0.13u ng=7
-xn3n    lo_n   n_b     vss   vss  sg13_lv_nmos w=28u  l=0.13u ng=14
-xn3p    lo_n   n_b     vddd  vddd sg13_lv_pmos w=56u  l=0.13u ng=28
+xn2n    n_b    n_a     vss   vss  sg13_lv_nmos w=8u   l=0.13u ng=4
+xn2p    n_b    n_a     vddd  vddd sg13_lv_pmos w=16u  l=0.13u ng=8
+xn3d    q_n    p_b     vss   vss  sg13_lv_nmos w=6u   l=0.13u ng=3
+xn3e    q_n    p_b     vddd  vddd sg13_lv_pmos w=12u  l=0.13u ng=6
+xn4a    lo_n   n_b     vddd  vddd sg13_lv_pmos w=40u  l=0.13u ng=20
+xn4b    lo_n   q_n     vddd  vddd sg13_lv_pmos w=6u   l=0.13u ng=3
+xn4c    lo_n   q_n     n_m   vss  sg13_lv_nmos w=32u  l=0.13u ng=16
+xn4d    n_m    n_b     vss   vss  sg13_lv_nmos w=32u  l=0.13u ng=16
 
 * ----------------------------------------------------------------------------
 * Cross-coupled alignment
 * ----------------------------------------------------------------------------
-xa1n    p_a    n_a     vss   vss  sg13_lv_nmos w=0.5u l=0.13u        $ quarter of first stage
-xa1p    p_a    n_a     vddd  vddd sg13_lv_pmos w=1u   l=0.13u
-xa2n    n_a    p_a     vss   vss  sg13_lv_nmos w=0.5u l=0.13u
-xa2p    n_a    p_a     vddd  vddd sg13_lv_pmos w=1u   l=0.13u
-xb1n    p_b    n_b     vss   vss  sg13_lv_nmos w=1.4u l=0.13u        $ fifth of second stage
-xb1p    p_b    n_b     vddd  vddd sg13_lv_pmos w=2.8u l=0.13u
-xb2n    n_b    p_b     vss   vss  sg13_lv_nmos w=1.4u l=0.13u
-xb2p    n_b    p_b     vddd  vddd sg13_lv_pmos w=2.8u l=0.13u
+xa1n    p_a    n_a     vss   vss  sg13_lv_nmos w=0.3u l=0.13u        $ a seventh of the first stage
+xa1p    p_a    n_a     vddd  vddd sg13_lv_pmos w=0.5u l=0.13u
+xa2n    n_a    p_a     vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+xa2p    n_a    p_a     vddd  vddd sg13_lv_pmos w=0.5u l=0.13u
+xb1n    p_b    n_b     vss   vss  sg13_lv_nmos w=0.6u l=0.13u        $ a thirteenth of the second stage
+xb1p    p_b    n_b     vddd  vddd sg13_lv_pmos w=1.2u l=0.13u
+xb2n    n_b    p_b     vss   vss  sg13_lv_nmos w=0.6u l=0.13u
+xb2p    n_b    p_b     vddd  vddd sg13_lv_pmos w=1.2u l=0.13u
 
 .ends lo_buffer
