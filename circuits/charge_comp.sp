@@ -2,26 +2,64 @@
 * charge_comp.sp  --  bias-line charge cancellation for one cell
 * ============================================================================
 
-.subckt charge_comp bit vbn vcas vddd vss units=16
+.subckt charge_comp bit vbn vcas level_drain level_tail vddd vss units=16 drain_vbn=14.4f drain_vcas=1.43f tail_vcas=1.66f
 
-* shares of the cell's own gate area
-* Fingers keep the unit's 10 um and the cascode's 8 um width. Near threshold
-* a 2.5 um finger holds about 15 % less charge per area than a 10 um one, and
-* by a different amount at each corner. Only the 2-unit and 1-unit cells are
-* left with narrower fingers.
-.param unit_share      = 0.24
-.param cascode_share   = 0.414
-.param unit_fingers    = {max(1, floor(units*unit_share + 0.5))}
-.param cascode_fingers = {max(1, floor(units*cascode_share + 0.5))}
+* ----------------------------------------------------------------------------
+* Extracted couplings of the cell
+* ----------------------------------------------------------------------------
+* drain_vbn, drain_vcas and tail_vcas are the Magic wire capacitances of the
+* cell's array drain to vbn and vcas and of its tail to vcas (sum of the C lines
+* between those nets in the extracted core.spice). The defaults are those of t1.
 
-* bit complement
-* The long gates slow bit_n on purpose, so the channels form while the cell's
-* own charge comes out. With 0.13 um gates they formed about 150 ps early.
-xinv_n     bit_n  bit   vss    vss   sg13_lv_nmos w={units*0.15u}              l=0.3u   ng={units}            $ bit_n fall 0.29 ns at slow_cold, 16 units
-xinv_p     bit_n  bit   vddd   vddd  sg13_lv_pmos w={units*0.3u}               l=0.3u   ng={units}            $ bit_n rise 0.42 ns at slow_cold, 16 units
+* ----------------------------------------------------------------------------
+* Sizes
+* ----------------------------------------------------------------------------
+* Each compensating channel steps its source and drain between a level and vss,
+* so its channel and overlap charge follow the level and the bias as the cell's
+* own charge does. The shares are fits over the four corners of the parts in
+* sizing/charge_parts.sp, scaled on this block in sizing/charge.sp. A wire term
+* turns an extracted capacitance into the channel width that moves the same
+* charge over the same level step.
+.param unit_share           = 0.434
+.param tail_share           = 0.428
+.param drain_share          = 0.634
+.param drain_vbn_um_per_fF  = 0.168
+.param tail_vcas_um_per_fF  = 0.74
+.param drain_vcas_um_per_fF = 0.48
+.param width_bn             = {units*unit_share*10u + drain_vbn*1e15*drain_vbn_um_per_fF*1u}
+.param width_tail           = {units*tail_share*8u + tail_vcas*1e15*tail_vcas_um_per_fF*1u}
+.param width_drain          = {units*drain_share*8u + drain_vcas*1e15*drain_vcas_um_per_fF*1u}
+.param fingers_bn           = {max(1, floor(width_bn/10u + 0.5))}
+.param fingers_tail         = {max(1, floor(width_tail/8u + 0.5))}
+.param fingers_drain        = {max(1, floor(width_drain/8u + 0.5))}
 
-* compensation channels
-xcomp_bn   bit_n  vbn   bit_n  vss   sg13_lv_nmos w={units*unit_share*10u}    l=1.2u   ng={unit_fingers}     $ unit W/L, balances the units' triode-to-saturation charge
-xcomp_cas  bit_n  vcas  bit_n  vss   sg13_lv_nmos w={units*cascode_share*8u}  l=0.2u   ng={cascode_fingers}  $ cascode W/L, balances the cascode's triode charge
+* ----------------------------------------------------------------------------
+* Step drive
+* ----------------------------------------------------------------------------
+* The level pass gates break before they make in both directions. An overlap
+* would short the shared levels to vss at every bit edge and kick the steps of
+* every off cell, whose channels sit on vbn and vcas.
+xinv1_n    bit_n   bit    vss   vss   sg13_lv_nmos w={units*0.15u}  l=0.13u
+xinv1_p    bit_n   bit    vddd  vddd  sg13_lv_pmos w={units*0.3u}   l=0.13u
+xinv2_n    bit_d   bit_n  vss   vss   sg13_lv_nmos w={units*0.15u}  l=0.13u   $ lo gate, one stage behind the bit
+xinv2_p    bit_d   bit_n  vddd  vddd  sg13_lv_pmos w={units*0.3u}   l=0.13u
+xnor_na    pass_hi bit    vss   vss   sg13_lv_nmos w={units*0.15u}  l=0.13u   $ hi gate, NOR of the bit and bit_d
+xnor_nb    pass_hi bit_d  vss   vss   sg13_lv_nmos w={units*0.15u}  l=0.13u
+xnor_pa    nor_mid bit    vddd  vddd  sg13_lv_pmos w={units*0.6u}   l=0.13u
+xnor_pb    pass_hi bit_d  nor_mid vddd sg13_lv_pmos w={units*0.6u}  l=0.13u
+
+* level steps
+* NMOS pass the levels, because 0.2 V is too low for a PMOS pull-up.
+xdrain_hi  step_drain  pass_hi  level_drain  vss  sg13_lv_nmos w={max(units*0.1u, 0.15u)}  l=0.13u   $ weak, the cell's own turn-off is slow
+xdrain_lo  step_drain  bit_d    vss          vss  sg13_lv_nmos w={units*0.4u}             l=0.13u   $ charge centroid on the cell's, 0.27 ns at fast_cold
+xtail_hi   step_tail   pass_hi  level_tail   vss  sg13_lv_nmos w={max(units*0.1u, 0.15u)}  l=0.13u
+xtail_lo   step_tail   bit_d    vss          vss  sg13_lv_nmos w={units*0.4u}             l=0.13u
+
+* ----------------------------------------------------------------------------
+* Compensating channels
+* ----------------------------------------------------------------------------
+xcomp_bn     step_drain  vbn   step_drain  vss  sg13_lv_nmos w={width_bn}     l=1.2u  ng={fingers_bn}     $ unit length, array-drain step
+xcomp_tail   step_tail   vcas  step_tail   vss  sg13_lv_nmos w={width_tail}   l=0.2u  ng={fingers_tail}   $ cascode length, replica-tail step
+xcomp_drain  step_drain  vcas  step_drain  vss  sg13_lv_nmos w={width_drain}  l=0.2u  ng={fingers_drain}  $ cascode length, array-drain step, inverted in both states
 
 .ends charge_comp

@@ -8,6 +8,7 @@
 .include core.sp
 .include load_pair.sp
 .include charge_comp.sp
+.include comp_levels.sp
 
 .subckt sokmix therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin3 bin2 bin1 bin0
 + lo_in_p lo_in_n iref outp outn vdda vddd vss
@@ -55,25 +56,32 @@ xcore     vbn vcas
 * ----------------------------------------------------------------------------
 * Charge compensation of vbn and vcas, one per switching cell
 * ----------------------------------------------------------------------------
-xcomp_t1   therm0  vbn vcas vddd vss  charge_comp units=16
-xcomp_t2   therm1  vbn vcas vddd vss  charge_comp units=16
-xcomp_t3   therm2  vbn vcas vddd vss  charge_comp units=16
-xcomp_t4   therm3  vbn vcas vddd vss  charge_comp units=16
-xcomp_t5   therm4  vbn vcas vddd vss  charge_comp units=16
-xcomp_t6   therm5  vbn vcas vddd vss  charge_comp units=16
-xcomp_t7   therm6  vbn vcas vddd vss  charge_comp units=16
-xcomp_t8   therm7  vbn vcas vddd vss  charge_comp units=16
-xcomp_t9   therm8  vbn vcas vddd vss  charge_comp units=16
-xcomp_t10  therm9  vbn vcas vddd vss  charge_comp units=16
-xcomp_t11  therm10 vbn vcas vddd vss  charge_comp units=16
-xcomp_t12  therm11 vbn vcas vddd vss  charge_comp units=16
-xcomp_t13  therm12 vbn vcas vddd vss  charge_comp units=16
-xcomp_t14  therm13 vbn vcas vddd vss  charge_comp units=16
-xcomp_t15  therm14 vbn vcas vddd vss  charge_comp units=16
-xcomp_b8   bin3    vbn vcas vddd vss  charge_comp units=8
-xcomp_b4   bin2    vbn vcas vddd vss  charge_comp units=4
-xcomp_b2   bin1    vbn vcas vddd vss  charge_comp units=2
-xcomp_b1   bin0    vbn vcas vddd vss  charge_comp units=1
+* The levels are a replica branch at unit density. The coupling values on each
+* line are the cell's wire capacitances in the extracted core (Magic, C only):
+* array drain to vbn, array drain to vcas and tail to vcas.
+xcomp_levels  vbn vcas level_drain level_tail vdda vddd vss  comp_levels units=24
+xwire_level_drain  level_drain  vss  cparasitic c=40f   $ about 300 um of Metal2 to 19 blocks
+xwire_level_tail   level_tail   vss  cparasitic c=40f
+
+xcomp_t1   therm0  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=14.43f drain_vcas=1.43f tail_vcas=1.66f
+xcomp_t2   therm1  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=10.24f drain_vcas=1.43f tail_vcas=1.67f
+xcomp_t3   therm2  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=14.73f drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t4   therm3  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=15.76f drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t5   therm4  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=9.22f  drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t6   therm5  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=9.97f  drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t7   therm6  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=16.17f drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t8   therm7  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=15.47f drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t9   therm8  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=10.54f drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t10  therm9  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=9.19f  drain_vcas=1.63f tail_vcas=1.67f
+xcomp_t11  therm10 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=8.94f  drain_vcas=1.56f tail_vcas=1.67f
+xcomp_t12  therm11 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=10.40f drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t13  therm12 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=12.15f drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t14  therm13 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=7.28f  drain_vcas=1.44f tail_vcas=1.67f
+xcomp_t15  therm14 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=7.23f  drain_vcas=1.44f tail_vcas=1.67f
+xcomp_b8   bin3    vbn vcas level_drain level_tail vddd vss  charge_comp units=8   drain_vbn=4.61f  drain_vcas=0.74f tail_vcas=0.89f
+xcomp_b4   bin2    vbn vcas level_drain level_tail vddd vss  charge_comp units=4   drain_vbn=2.54f  drain_vcas=0.38f tail_vcas=0.48f
+xcomp_b2   bin1    vbn vcas level_drain level_tail vddd vss  charge_comp units=2   drain_vbn=1.10f  drain_vcas=0.18f tail_vcas=0.31f
+xcomp_b1   bin0    vbn vcas level_drain level_tail vddd vss  charge_comp units=1   drain_vbn=0.60f  drain_vcas=0.12f tail_vcas=0.23f
 
 * ----------------------------------------------------------------------------
 * Loads
