@@ -27,11 +27,11 @@
 .param tail_vcas_um_per_fF  = 0.74
 .param drain_vcas_um_per_fF = 0.48
 .param width_bn             = {units*unit_share*10u + drain_vbn*1e15*drain_vbn_um_per_fF*1u}
-.param width_tail           = {units*tail_share*8u + tail_vcas*1e15*tail_vcas_um_per_fF*1u}
-.param width_drain          = {units*drain_share*8u + drain_vcas*1e15*drain_vcas_um_per_fF*1u}
+.param width_tail           = {units*tail_share*6u + tail_vcas*1e15*tail_vcas_um_per_fF*1u}
+.param width_drain          = {units*drain_share*6u + drain_vcas*1e15*drain_vcas_um_per_fF*1u}
 .param fingers_bn           = {max(1, floor(width_bn/10u + 0.5))}
-.param fingers_tail         = {max(1, floor(width_tail/8u + 0.5))}
-.param fingers_drain        = {max(1, floor(width_drain/8u + 0.5))}
+.param fingers_tail         = {max(1, floor(width_tail/6u + 0.5))}
+.param fingers_drain        = {max(1, floor(width_drain/6u + 0.5))}
 
 * ----------------------------------------------------------------------------
 * Step drive

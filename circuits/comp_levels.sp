@@ -2,7 +2,7 @@
 * comp_levels.sp  --  array-drain and replica-tail levels
 * ============================================================================
 
-.subckt comp_levels vbn vcas level_drain level_tail vdda vddd vss units=24 switch_width=1.2u decap=2
+.subckt comp_levels vbn vcas level_drain level_tail vdda vddd vss units=24 switch_width=1.0u decap=2
 
 * ----------------------------------------------------------------------------
 * Replica branch at unit density
@@ -11,7 +11,7 @@
 * its tail sits with the switch gate at vddd, so both follow the bias and the
 * supply at every corner.
 xunit     level_drain  vbn   vss          vss  sg13_lv_nmos w={units*10u}   l=1.2u   ng={units}   $ array unit, 20 uA each, 0.48 mA in all
-xcascode  level_tail   vcas  level_drain  vss  sg13_lv_nmos w={units*8u}    l=0.2u   ng={units}   $ array cascode density
+xcascode  level_tail   vcas  level_drain  vss  sg13_lv_nmos w={units*6u}    l=0.2u   ng={units}   $ array cascode density
 xswitch   vdda         vddd  level_tail   vss  sg13_lv_nmos w={units*switch_width}  l=0.13u  ng={units}   $ the core's switch per unit, gate at the top of its swing
 
 * ----------------------------------------------------------------------------

@@ -63,25 +63,25 @@ xcomp_levels  vbn vcas level_drain level_tail vdda vddd vss  comp_levels units=2
 xwire_level_drain  level_drain  vss  cparasitic c=40f   $ about 300 um of Metal2 to 19 blocks
 xwire_level_tail   level_tail   vss  cparasitic c=40f
 
-xcomp_t1   therm0  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=14.43f drain_vcas=1.43f tail_vcas=1.66f
-xcomp_t2   therm1  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=10.24f drain_vcas=1.43f tail_vcas=1.67f
-xcomp_t3   therm2  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=14.73f drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t4   therm3  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=15.76f drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t5   therm4  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=9.22f  drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t6   therm5  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=9.97f  drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t7   therm6  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=16.17f drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t8   therm7  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=15.47f drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t9   therm8  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=10.54f drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t10  therm9  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=9.19f  drain_vcas=1.63f tail_vcas=1.67f
-xcomp_t11  therm10 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=8.94f  drain_vcas=1.56f tail_vcas=1.67f
-xcomp_t12  therm11 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=10.40f drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t13  therm12 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=12.15f drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t14  therm13 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=7.28f  drain_vcas=1.44f tail_vcas=1.67f
-xcomp_t15  therm14 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=7.23f  drain_vcas=1.44f tail_vcas=1.67f
-xcomp_b8   bin3    vbn vcas level_drain level_tail vddd vss  charge_comp units=8   drain_vbn=4.61f  drain_vcas=0.74f tail_vcas=0.89f
-xcomp_b4   bin2    vbn vcas level_drain level_tail vddd vss  charge_comp units=4   drain_vbn=2.54f  drain_vcas=0.38f tail_vcas=0.48f
-xcomp_b2   bin1    vbn vcas level_drain level_tail vddd vss  charge_comp units=2   drain_vbn=1.10f  drain_vcas=0.18f tail_vcas=0.31f
-xcomp_b1   bin0    vbn vcas level_drain level_tail vddd vss  charge_comp units=1   drain_vbn=0.60f  drain_vcas=0.12f tail_vcas=0.23f
+xcomp_t1   therm0  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=14.43f drain_vcas=1.14f tail_vcas=1.36f
+xcomp_t2   therm1  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=10.24f drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t3   therm2  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=14.73f drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t4   therm3  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=15.76f drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t5   therm4  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=9.22f  drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t6   therm5  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=9.97f  drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t7   therm6  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=16.17f drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t8   therm7  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=15.47f drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t9   therm8  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=10.54f drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t10  therm9  vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=9.19f  drain_vcas=1.33f tail_vcas=1.38f
+xcomp_t11  therm10 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=8.94f  drain_vcas=1.27f tail_vcas=1.38f
+xcomp_t12  therm11 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=10.40f drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t13  therm12 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=12.15f drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t14  therm13 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=7.28f  drain_vcas=1.14f tail_vcas=1.38f
+xcomp_t15  therm14 vbn vcas level_drain level_tail vddd vss  charge_comp units=16  drain_vbn=7.23f  drain_vcas=1.14f tail_vcas=1.38f
+xcomp_b8   bin3    vbn vcas level_drain level_tail vddd vss  charge_comp units=8   drain_vbn=4.61f  drain_vcas=0.59f tail_vcas=0.74f
+xcomp_b4   bin2    vbn vcas level_drain level_tail vddd vss  charge_comp units=4   drain_vbn=2.54f  drain_vcas=0.31f tail_vcas=0.41f
+xcomp_b2   bin1    vbn vcas level_drain level_tail vddd vss  charge_comp units=2   drain_vbn=1.10f  drain_vcas=0.15f tail_vcas=0.27f
+xcomp_b1   bin0    vbn vcas level_drain level_tail vddd vss  charge_comp units=1   drain_vbn=0.60f  drain_vcas=0.10f tail_vcas=0.21f
 
 * ----------------------------------------------------------------------------
 * Loads
