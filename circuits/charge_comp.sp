@@ -20,7 +20,7 @@
 * sizing/charge_parts.sp, scaled on this block in sizing/charge.sp. A wire term
 * turns an extracted capacitance into the channel width that moves the same
 * charge over the same level step.
-.param unit_share           = 0.434
+.param unit_share           = 0.429
 .param tail_share           = 0.428
 .param drain_share          = 0.634
 .param drain_vbn_um_per_fF  = 0.168
