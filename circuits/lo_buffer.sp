@@ -20,8 +20,8 @@ xp1n    p_a    lo_in_n vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 xp1p    p_a    lo_in_n vddd  vddd sg13_lv_pmos w=4u   l=0.13u ng=2
 xp2n    p_b    p_a     vss   vss  sg13_lv_nmos w=6u   l=0.13u ng=3
 xp2p    p_b    p_a     vddd  vddd sg13_lv_pmos w=12u  l=0.13u ng=6    $ fanout near 3 into the NAND and the other delay inverter
-xp3d    q_p    n_b     vss   vss  sg13_lv_nmos w=6u   l=0.13u ng=3    $ its delay is the lead, which jumps at slow_hot below this size
-xp3e    q_p    n_b     vddd  vddd sg13_lv_pmos w=12u  l=0.13u ng=6
+xp3d    q_p    n_b     vss   vss  sg13_lv_nmos w=8u   l=0.13u ng=4    $ sets the lead, kept short because a longer one compresses the output at slow_hot
+xp3e    q_p    n_b     vddd  vddd sg13_lv_pmos w=16u  l=0.13u ng=8
 xp4a    lo_p   p_b     vddd  vddd sg13_lv_pmos w=30u  l=0.13u ng=15   $ early input, sets the rise into about 200 fF of LO tree
 xp4b    lo_p   q_p     vddd  vddd sg13_lv_pmos w=4.5u l=0.13u ng=2    $ holds lo_p high until q_p rises
 xp4c    lo_p   q_p     p_m   vss  sg13_lv_nmos w=24u  l=0.13u ng=12   $ late input next to the output
@@ -34,8 +34,8 @@ xn1n    n_a    lo_in_p vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 xn1p    n_a    lo_in_p vddd  vddd sg13_lv_pmos w=4u   l=0.13u ng=2
 xn2n    n_b    n_a     vss   vss  sg13_lv_nmos w=6u   l=0.13u ng=3
 xn2p    n_b    n_a     vddd  vddd sg13_lv_pmos w=12u  l=0.13u ng=6
-xn3d    q_n    p_b     vss   vss  sg13_lv_nmos w=6u   l=0.13u ng=3
-xn3e    q_n    p_b     vddd  vddd sg13_lv_pmos w=12u  l=0.13u ng=6
+xn3d    q_n    p_b     vss   vss  sg13_lv_nmos w=8u   l=0.13u ng=4
+xn3e    q_n    p_b     vddd  vddd sg13_lv_pmos w=16u  l=0.13u ng=8
 xn4a    lo_n   n_b     vddd  vddd sg13_lv_pmos w=30u  l=0.13u ng=15
 xn4b    lo_n   q_n     vddd  vddd sg13_lv_pmos w=4.5u l=0.13u ng=2
 xn4c    lo_n   q_n     n_m   vss  sg13_lv_nmos w=24u  l=0.13u ng=12
