@@ -16,30 +16,34 @@ over the ss corners), and vcas from a replica diode of five cascode copies (0.1 
 rppd drop, which holds the array drain about 55 mV above the unit's V_DSAT and lets it rise toward hot. Each
 line carries 10 pF of MIM.
 
-The LO buffer (lo_buffer) passes each phase through three inverting stages at fanouts near 3.5, 3.5 and 3.
-Cross-coupled inverters align the two chains on the first two stages only, because a latch at the output
-fights every edge. The output stage (28 µm NMOS, 56 µm PMOS) drives the LO pins of the 20 drivers and about
-50 fF of estimated wire on each phase.
+The LO buffer (lo_buffer) passes each phase through two inverting stages and an output NAND. Each output is
+the OR of its phase and a copy one inverter later, taken from a delay inverter on the other chain, so each LO
+phase is high for half a period plus that delay. The drivers follow it, so the rising gate leads the falling
+one by an inverter delay, which tracks the edges over the corners and lifts the crossing. Cross-coupled
+inverters align the two chains on the first two stages. The NAND (30 µm PMOS over 24 µm NMOS) drives the LO
+pins of the 20 drivers and about 50 fF of estimated wire on each phase.
 
-The driver (cell_driver) is one gated stage per phase, gp = NOR(lo_n, bit_n) and gn = NOR(lo_p, bit_n), with
-the LO itself as the gated input, so the LO load is the same at every code without dummy chains. The LO PMOS
-sits next to vddd and the bit PMOS next to the output. A 0.3 µm NMOS capacitor on the opposite LO phase
-cancels the overlap kick of the LO NMOS on the gate of an off cell. Every driver is built from identical
-slices, each sized for 7.25 fF of switch gate and wire, and its gate nets are padded to whole slices, so
-every cell size sees the same delay. The gates cross near 50% of vddd, with 20 to 80% edges of about 66 and
-59 ps at typical and 105 and 96 ps at slow_hot.
+The driver (cell_driver) is a gated NAND and a final inverter per slice, xp = NAND(bit, lo_p) and gp = NOT xp,
+and the same for gn. The LO devices of the NAND sit next to the rails and its bit devices next to its output,
+so the LO NMOS of an off cell sees no drain swing, and with the bit low the final NMOS holds the switch gate at
+vss. Every driver is built from identical slices, each sized for 12.8 fF of switch gate and wire at a final
+fanout near 2.5, and its gate nets are padded to whole slices, so every cell size sees the same delay. The gates
+cross at 79 to 81% of vddd at the slow corners and 72% at typical, with 20 to 80% edges of 46 and 41 ps at
+typical and 73 and 69 ps at slow_hot (section 7).
 
 The core (core) holds 256 unit NMOS sources of 10 µm by 1.2 µm, 20 µA each, in a 16 × 16 common-centroid
-array with a ring of dummies, and for each of the 20 cells a cascode (8 µm by 0.2 µm per unit) under an NMOS
-switch pair (1.2 µm by 0.13 µm per unit and side). layout/core.py draws it (section 3), and every bench
+array with a ring of dummies, and for each of the 20 cells a cascode (6 µm by 0.2 µm per unit) under an NMOS
+switch pair (1.0 µm by 0.13 µm per unit and side). layout/core.py draws it (section 3), and every bench
 simulates it as extracted.
 
 The charge compensation (charge_comp) lets whole cells switch off. An off cell carries no current, so its
 units and cascode sit in triode, and turning it on returns their channel charge onto vbn and vcas. Each
-switching cell drives, from its inverted bit, NMOS channels of 0.24 of its unit area on vbn and 0.414 of its
-cascode area on vcas, which form as the cell turns on and take up about the same charge. Their inverter has
-0.3 µm gates, so the channels form while the cell's own charge comes out. About 46% of the compensating
-charge is overlap charge that scales with vddd, so the balance does not hold over the corners (section 2.21).
+switching cell steps three NMOS channels between vss and a level as it turns on: one of unit length on vbn and
+one of cascode length on vcas between 0 and the array-drain level, and one of cascode length on vcas between 0
+and the replica tail. The levels come from comp_levels, a branch of 24 units, each a unit, a cascode and a
+switch at array density with its gate at vddd, with 5 pF of MIM on each level, so the charge of each step
+follows the bias and the supply as the cell's own does. The channels' widths are formulas of the cell's units
+and of its extracted couplings to vbn and vcas (section 7.3).
 
 The loads (load_pair) are two rppd resistors of 50 Ω, 20 µm by 3.58 µm, from vdda to outp and outn. The top
 (sokmix) joins the blocks with 51 pF of MIM on each supply, which puts the resonance with 0.2 nH of bond wire
@@ -2078,3 +2082,404 @@ function row counts (R10, R13). Between read windows outp dips to 0.33 V for a m
 the step from 0 to 255, which the tails of the off cells, discharged while off, would explain (the deck does not
 save the tails, so this was not checked), and vddd falls to 1.070 V at the step from 255 to 8, against 1.075 V
 inside the read windows, where the R4 check reads it.
+
+
+7 Switching redesign
+====================
+
+The architecture's second revision asks for switch gates with edges of at most 60 ps at slow_hot, a crossing
+of at least 82% of vddd made by a lead of the rising phase, a settled cascode margin of at least +50 mV, a
+switch of at most 1.0 µm per unit, and a charge compensation in two parts. This section keeps what was built
+and measured on the way. Figures name the deck and say whether the core was schematic or extracted.
+
+7.1 Driver topologies
+---------------------
+
+A block deck outside CI (sizing/driver_block.sp, run by sizing/driver_block.py) holds the LO buffer behind the
+bench's LO interface, all 20 drivers with their bits from kit sg13g2_buf_2 cells, and the load of the 1.0 µm
+switch: real switch pairs over their cascodes and units, biased by bias_gen, into the load pair, with the
+extracted strap (about 2.9 fF per 16-unit gate net) and the 5 fF stub of the top. It reads the last three whole
+LO cycles after five cycles of settling. The table compares the single gated NOR of the first revision at the
+new load with the driver that was chosen, a gated NAND and a final inverter per slice fed by LO phases that the
+LO buffer widens (schematic, full code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - NOR slow_hot
+     - NOR typical
+     - NOR fast_cold
+     - lead slow_hot
+     - lead typical
+     - lead fast_cold
+   * - gp rise / fall, 20 to 80%
+     - 85 / 73 ps
+     - 53 / 46 ps
+     - 34 / 32 ps
+     - 78 / 76 ps
+     - 45 / 42 ps
+     - 29 / 28 ps
+   * - crossing of gp and gn
+     - 52.1%
+     - 52.4%
+     - 52.6%
+     - 85.5%
+     - 76.8%
+     - 76.6%
+   * - lead of the rising gate
+     - 5 ps
+     - 4 ps
+     - 3 ps
+     - 92 ps
+     - 40 ps
+     - 26 ps
+   * - gate low / high
+     - 2.7 / 97.0%
+     - -0.3 / 102.1%
+     - -0.4 / 102.0%
+     - 17.2 / 105.2%
+     - -3.3 / 104.9%
+     - -3.2 / 104.0%
+   * - vddd power, LO buffer and drivers
+     - 7.55 mW
+     - 10.36 mW
+     - 12.90 mW
+     - 7.20 mW
+     - 10.49 mW
+     - 13.04 mW
+   * - skew of b1 against t1
+     - 13.0 ps
+     - 12.9 ps
+     - 7.3 ps
+     - 2.6 ps
+     - -1.9 ps
+     - -1.3 ps
+   * - kick on an off cell (d1), peak to peak
+     - 19.2 mV
+     - 16.9 mV
+     - 17.8 mV
+     - 10.1 mV
+     - 9.7 mV
+     - 8.6 mV
+
+At slow_cold the lead driver gave 71 / 73 ps and a crossing of 87.4%. The LO-pin charge of a 16-unit cell is
+17.65 fC with the bit high and 14.07 fC with it low at typical (-20%), against 36.78 and 34.17 fC (-7%) for the
+NOR, whose LO drives both series stages.
+
+The chosen driver builds the OR of each LO phase and a copy one inverter later once, in the LO buffer: two
+inverting stages, a delay inverter fed from the other chain, and an output NAND of the early and the late copy.
+Each lo phase is then high for half a period plus the lead, so gp rises with the early copy and gn falls with
+the late one, and the lead follows the inverter delay over the corners (26 ps at fast_cold, 92 ps at
+slow_hot). The drivers' gated NAND has its LO devices next to the rails and its bit devices next to the output,
+so the LO NMOS of an off cell sees no drain swing, and the final inverter drives 12.8 fF slices padded to whole
+slices, so every cell size has the same delay.
+
+These failures were met on the way (block deck, schematic):
+
+- The OR was first built in every slice, with a delay inverter per slice on the other LO phase. At slow_hot the
+  gates stayed between 80 and 100% of vddd, because the gated stage rose through two PMOS in series inside a
+  window shortened by the lead, and the LO pin carried 35.6 fC per cell. The OR moved into the LO buffer.
+- An LO buffer of 1/2 and 3/6 µm stages with a 16 µm NAND pull-up let lo_p fall only to 55%, then to 32%, at
+  slow_hot, because the LO tree holds about 200 fF per phase and the widened phase's short low must reach the
+  rail. The stages are 2/4 and 8/16 µm, the delay inverter 6/12 µm and the NAND 40 µm PMOS over 32 µm NMOS.
+- The lead has a cliff at slow_hot. With a 4/8 or 3/6 µm delay inverter it passed 100 ps and the gates fell
+  only to 24 to 58%. With 5/10 µm the crossing was 80.7%. The 6/12 µm inverter was kept.
+- The kit's inverters are slower in ngspice than the slow Liberty that the review used (R20):
+  sizing/inverter_delay.py at slow_hot gives 20 to 80% edges of 67 ps at fanout 2 and 101 ps at fanout 3.
+
+A second round tried an LO inverter in every slice with the final stage fed through a bit-switched PMOS header
+shared by the cell's slices, so that the gated stage swings whatever the bit. Its LO-pin charge matched within
+1.1% at typical and 2.6% at slow_hot, and its LO buffer was scaled by 0.6 for the lighter load. Three final
+stages were recorded at slow_hot, as the attempts at the 60 ps edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Final stage, fanout
+     - Edges at slow_hot
+     - Crossing
+     - Gate low
+     - vddd power at typical (LO buffer + drivers)
+   * - 0.9/1.8 µm, 2.5
+     - 92 / 74 ps
+     - 76.4%
+     - 12.6%
+     - 9.09 mW (2.88 + 6.22)
+   * - 1.1/2.2 µm, 2.0
+     - 79 / 64 ps
+     - 76.9%
+     - 6.1%
+     - 9.77 mW (3.03 + 6.76)
+   * - 1.3/2.6 µm, 1.7
+     - 71 / 59 ps
+     - 79.1%
+     - 3.6%
+     - 10.45 mW (3.17 + 7.30)
+
+None reached a 60 ps rise, and the header in series with the final PMOS slowed the rise and pulled the crossing
+under 82%. In the whole circuit this driver raised the carrier leakage to -47.1 dBc at typical and -44.8 dBc at
+slow_hot, with the cascode margin at -19 mV: in an off cell the final NMOS switches at the LO rate and pushes
+the two switch gates by about ±20 to ±25 mV in opposite directions, so the kick reaches the output
+differentially. A 0.9 µm NMOS capacitor from the opposite phase cut the kick only from 77 to 52 mV, because the
+opposite edge arrives one lead later. The second round was dropped and the first-round driver kept.
+
+The lead is a fixed inverter delay, so it eats into the low half period when the edges are slow: with it the
+gates do not fall at 45% and 55% LO duty at slow_hot, nor swing at slow_cold with vddd at 1.02 V (section 7.5).
+A lead set as a share of the period, or near 0.7 of the edge, is the next lever.
+
+7.2 Switch and cascode
+----------------------
+
+The switch is 1.0 µm by 0.13 µm per unit and the cascode 6 µm by 0.2 µm per unit, in fingers of four and two
+units as before. sizing/steering_cell.py holds one 16-unit cell over the bias_gen schematic with the gate at
+vddd. The table gives its operating point (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - slow_cold, new
+     - slow_hot, new
+     - slow_cold, 8 µm and 1.2 µm
+     - slow_hot, 8 µm and 1.2 µm
+   * - settled cascode margin, gate at vddd
+     - +63.9 mV
+     - +62.6 mV
+     - +81.9 mV
+     - +78.7 mV
+   * - tail / array drain
+     - 368.9 / 192.9 mV
+     - 421.5 / 201.0 mV
+     -
+     -
+   * - V_DSAT of cascode / vcas replica / unit
+     - 112.0 / 104.4 / 126.9 mV
+     - 157.9 / 152.7 / 193.8 mV
+     -
+     -
+   * - switch V_GS
+     - 711.1 mV
+     - 658.5 mV
+     - 693.2 mV
+     - 638.4 mV
+   * - unit V_DS above its V_DSAT
+     - 66.0 mV
+     - 7.2 mV
+     -
+     - 15.2 mV
+
+A cascode of 4 µm per unit cut the tail by a third and kept both cascode margins near 61 to 64 mV, but left the
+unit 4 mV under its V_DSAT at slow_hot, where the headroom is the tail less both V_DSAT and shrinks as the
+cascode's V_DSAT rises. The 6 µm cascode cuts the tail by 17% and keeps the unit 7 mV above it. The vcas
+replica (xvcast) and the vbn branch's cascode (xcasb) of bias_gen moved to 6 µm with it, so both run at the
+cascodes' current density. The replica runs as a diode at a V_DS near 0.5 V against 0.17 V for the array's
+cascodes, so its V_DSAT reads 7.6 mV (slow_cold) and 5.2 mV (slow_hot) below theirs, and the carrier bench's
+margin lines read high by that much.
+
+layout/core.py draws the new sizes with the switch rows moved up so that the tail link is 1.6 µm shorter, and
+the core's sign-off (signoff/core.toml, two cores) ends SIGNOFF PASS: DRC clean, LVS of 125 devices and 85 nets,
+the group error 0.194, 0.239, 0.147 and 0.240 LSB at typical, slow_cold, slow_hot and fast_cold (0.174 to 0.214
+before), and the planted layout fault caught. The core measures 217.4 µm by 113.6 µm. sizing/core_caps.py sums
+each net's capacitance, the extracted wire plus the model's junction and overlap capacitance at the operating
+point of full code (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Net
+     - slow_cold
+     - typical
+     - fast_cold
+   * - tail of a 16-unit cell (old core at slow_cold: 170 to 182 fF)
+     - 141 to 153 fF
+     - 135 to 147 fF
+     - 124 to 132 fF
+   * - array drain of a 16-unit cell
+     - 606 to 812 fF
+     - 
+     - 
+   * - outp, the on side, with the bench's 50 fF (old core 423 fF)
+     - 360 fF
+     - 389 fF
+     - 372 fF
+   * - outn, the off side, with the bench's 50 fF (old core 316 fF)
+     - 277 fF
+     - 273 fF
+     - 269 fF
+
+The outputs are over the 0.27 pF per side of the Pout loss book (R21) on the side that conducts: 72 fF of it is
+wire, of which 50 fF couples to the tails. Narrowing the output bars or moving them off the tails' Metal1 strips
+was not tried. The array drains hold six to eight times the 100 fF that R22 assumed, because about 510 fF of each
+is coupling between the drain tracks of neighbouring groups in the rows. b1 has the poorest margin of the cells:
+its single cascode finger has two unshared end strips, so its tail holds 13.7 fF per unit against 8.9 fF for t1.
+
+7.3 Charge compensation in two parts
+------------------------------------
+
+Each cell's charge_comp now steps three NMOS channels between vss and a level instead of 0 and vddd: one of unit
+length on vbn and one of cascode length on vcas, both between 0 and the array-drain level, and one of cascode
+length on vcas between 0 and the replica tail. The channels go to vss as the cell turns on and back to their
+level as it turns off, so their channel and overlap charge follow the bias and the supply as the cell's own
+charge does. A new block, comp_levels, holds the levels: 24 units, each a unit, a cascode and a switch at
+array density with its gate at vddd, so the unit's drain is the array-drain level and the switch's source the
+replica tail. Each level has 5 pF of MIM. The widths are formulas of the cell's units and of its extracted
+couplings (array drain to vbn and to vcas, tail to vcas), which sokmix.sp passes on each instance from the
+core's extraction. The pass gates to the levels break before they make, because an overlap would short the
+shared levels to vss at every bit edge and kick the steps of every off cell.
+
+sizing/charge.sp holds one 16-unit cell with its bias lines held by followers and clean gate drive, and reads
+the share of the cell's turn-on charge that the compensation leaves over (schematic, first core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - vbn, single step
+     - vbn, two parts
+     - vcas, single step
+     - vcas, two parts
+   * - fast_cold
+     - -1.0%
+     - +3.1%
+     - +9.1%
+     - +2.0%
+   * - slow_cold
+     - +8.0%
+     - +2.5%
+     - +0.5%
+     - -1.5%
+   * - slow_hot
+     - +17.1%
+     - +2.9%
+     - +5.8%
+     - -0.2%
+   * - typical
+     - +9.9%
+     - +3.1%
+     - +9.5%
+     - +0.7%
+
+The spread over the corners on vbn fell from 18 to 0.6 points, so the two parts track the bias and the supply.
+These failures were met on the way:
+
+- The held-line deck does not predict the whole circuit. With vbn balanced to ±0.7% there, full code entered
+  from 0 still read 2 to 2.8 LSB low at both cold corners in the whole circuit, while code 128 entered from 0
+  read about 0. The vbn share was therefore trimmed on the staircase bench itself (below).
+- A full-code turn-off draws about 1.7 pC back from the levels. With 4 units and 2.5 pF a step from 255 to 8
+  pulled vbn down 10 mV and vcas more than 15 mV, and vcas was still recovering 13 ns later. The source
+  resistance of the branch sets the recovery, so the branch went to 24 units, which costs 0.48 mA from vdda.
+- The compensation's charge came about 85 ps after the cell's at fast_cold with pass devices of 0.2 µm per
+  unit to vss. They are 0.4 µm per unit (centroid 269 against 277 ps), and the pass devices to the levels
+  0.1 µm per unit, so that the turn-off is slow like the cell's own.
+- The assembled block moved 5.5% less charge on vbn and 17% less on vcas than the sum of its fitted parts,
+  because of its fingers, so the shares were fitted again on the block.
+- A cell puts 5 to 7 fC more onto vcas when it turns off than it takes when it turns on, while the
+  compensation is symmetric. After a turn-off at slow_cold vcas stays about 4 mV high for more than 15 ns. The
+  cause was not found.
+
+7.4 Whole circuit: memory, compression and the lead
+---------------------------------------------------
+
+The staircase's tail now enters code 8 from the rising staircase's full code, full code from a 0 held for two
+samples, and code 128 from 255 and from a settled 0 (24 samples, one more than before). The bench prints
+memory_lsb, the largest distance of such an entry from the same code on the rising staircase, with code 128
+compared against the staircase's error interpolated between 123 and 140. On the first revision's circuit the new
+tail read full code entered from a settled 0 at +2.65 LSB at slow_hot and -3.37 LSB at fast_cold (staircase
+bench, extracted core, commit b2f3081).
+
+The table gives the staircase's amplitude error and memory on the way to the built design (staircase bench,
+extracted redrawn core, one run a corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Design
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - lead driver (crossing 84%), single-step compensation
+     -
+     -
+     - 3.03 (full code from 0 +3.03)
+     - 4.22 (full code from 0 -4.22)
+   * - two-part compensation, vbn share 0.434
+     - 0.85 (memory 0.85)
+     - 2.43 (memory 1.09)
+     - 2.95 (memory 0.82)
+     - 1.60 (memory 1.41)
+   * - two-part compensation, vbn share 0.425
+     -
+     - 2.32 (memory 0.71)
+     -
+     - 1.46 (memory 0.62)
+
+The two-part compensation took the memory at fast_cold from 4.2 to 0.6 LSB. A 2% lower vbn share moved full
+code entered from 0 by about +0.8 LSB at both cold corners, so the share 0.429 of the built design sits between
+the two runs, where slow_hot and fast_cold are expected near ±1 LSB. At slow_hot both entries of code 128
+read +0.84 LSB, from 255 and from 0 alike, which a compensation cannot cause: code 128 holds no binary cell, and
+the binary cells read about 0.5% per unit under the thermometer cells there (model bench, cells alone).
+
+What remains is the rising staircase's own bow, +2.1 to +2.2 LSB at slow_hot and slow_cold and -1.4 LSB at
+fast_cold. The model bench shows it as compression: at slow_hot each code delivers 1.400 mV per code near code
+64 and 1.364 mV at 248, 2.6% less, while the cells alone add up to 1.410 mV per code, and the phase of every code
+falls linearly with the code from about 5 degrees at code 8, the quadrature part of the same effect. The first
+revision compressed as much (2.2% from 32 to 248 at slow_hot) but its low codes did not read low, so its INL
+was 1.25 LSB. The model's INL grows with the gate crossing. These runs changed only the delay inverter of the
+LO buffer, which sets the lead (model and carrier benches at slow_hot, extracted core, share 0.429):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Delay inverter
+     - Crossing
+     - AM-AM INL (model)
+     - Margin, worst
+     - Margin below 0
+     - Pout
+   * - 6/12 µm
+     - 83.8%
+     - 2.89 LSB
+     - +5.3 mV
+     - 0%
+     - -1.80 dBm
+   * - 8/16 µm, built
+     - 79.2%
+     - 2.34 LSB
+     - -8.6 mV
+     - 17%
+     - -1.58 dBm
+   * - 10/20 µm
+     - 77.0%
+     - 2.17 LSB
+     - -15.7 mV
+     - 25%
+     - -1.50 dBm
+   * - 14/28 µm
+     - 74.9%
+     - 2.14 LSB
+     - -22.7 mV
+     - 28%
+     - -1.42 dBm
+
+With the 6/12 µm inverter, 10 pF instead of 5 pF on each compensation level gave 2.85 LSB, and the single-step
+compensation of the first revision gave 2.07 LSB at slow_hot and 2.05 LSB at slow_cold, so the two-part
+compensation adds about 0.3 to 0.8 LSB of INL at the slow corners in the model bench while it removes most of
+the memory from the staircase. The model's segments are seven LO cycles long, so they read the compensation's
+recovery as well as the compression. A high crossing keeps both switches on for a longer share of each half
+period while the outputs swing, and the split of the cell's current between them then follows the outputs
+through the short switches' drain-induced barrier lowering. This explains the trend but was not isolated in a
+separate run. The 8/16 µm inverter was built, because it keeps the cascode margin within the plan's limits (at
+least 0 over 80% of each cycle and at least -50 mV at its worst) at a lower INL, and misses the plan's 82%
+crossing at slow_hot by 2.8 points. Neither the function row nor the AM-AM INL row is met at the slow corners,
+and both stand in signoff/pending. The levers left are the switch's length (a longer switch lowers the DIBL and
+raises V_GS, which takes from the cascode margin), a lead set as a share of the period, and the cells' output
+admittance at 2.4 GHz, set by the tails.

@@ -11,7 +11,7 @@ reported only faults they could show. A second reading of the plan added finding
 the first whole circuit at four corners added R12 to R18, and a review of the plan's second revision added R19
 to R23. The table below gives each finding with its failing case, severity, the fix taken, and the run that
 covers it. R19 to R22 set the crossing, edges, Pout floor and charge compensation of the switching redesign,
-which is not built yet, so the table does not carry them.
+which is now built.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +170,44 @@ which is not built yet, so the table does not carry them.
        transistors, vdda and vddd crossed). No block stopped working and no row was missed (design notes
        2.25).
      - carrier bench at the crossings, outside CI
+   * - R19
+     - A crossing of 65 to 80% of vddd breaks the cascode margin at slow_cold: the tail falls about
+       (1 - x)·vddd - 74 mV at a crossing x, 300 mV at 65%, and a settled margin of +15 to +50 mV then
+       reaches -150 to -225 mV, negative for about a third of the cycle.
+     - high
+     - A lead of the rising phase from a delay inverter in the LO buffer, and a settled margin of +64 mV at
+       slow_cold (cascode 6 µm per unit, switch 1.0 µm). The crossing of 84% that the review asked for
+       compressed the output more at slow_hot (model INL 2.89 against 2.34 LSB), so the lead was shortened to
+       cross at 79% at slow_hot and 81% at slow_cold, where the margin stays at least 0 over 80% of each cycle
+       and at least -50 mV at its worst; the 82% crossing and the +50 mV margin at the gate's top stand in
+       signoff/pending (design notes 7.1, 7.2 and 7.4).
+     - carrier bench, gate_cross_pct, tail_margin_mv, tail_margin_top_mv and tail_negative_pct at slow_cold
+       and slow_hot
+   * - R20
+     - Fanout 3 does not give 55 ps edges at slow_hot, and edge asymmetry alone cannot make the crossing.
+     - medium
+     - The crossing comes from the lead, not from asymmetry. The kit's inverter in ngspice is slower than the
+       slow Liberty (67 ps at fanout 2 and 101 ps at fanout 3 at slow_hot), so final stages of fanout 2.5,
+       2.0 and 1.7 gave rises of 92, 79 and 71 ps on the block deck; the 60 ps edge stands in
+       signoff/pending (design notes 7.1).
+     - carrier bench, gate_rise_ps and gate_fall_ps at slow_hot, power_mw at typical
+   * - R21
+     - A Pout floor of -3.5 dBm cannot hold at fast_cold, where an ideal square wave gives -3.19 dBm and the
+       edges and the output pole take 0.25 and 0.15 dB.
+     - medium
+     - The floor is -3.7 dBm with the losses booked. The redesign's Pout is -0.9 to -1.6 dBm at every corner,
+       because the tails' charge still adds to the fundamental. The conducting output holds 360 to 389 fF with
+       the bench's 50 fF against the 270 fF booked (listed as pending, design notes 7.2).
+     - carrier bench, pout_dbm at fast_cold, and the extracted output capacitance per side
+   * - R22
+     - One compensating step sized from bias levels cannot follow the tail's charge, which scales with vddd
+       less the switch's V_GS: it leaves +25% of the charge at slow_cold and -9% at fast_cold.
+     - medium
+     - Two parts per cell, channels stepped between 0 and the array-drain level and between 0 and a replica
+       tail, from a 24-unit level branch. The share of the turn-on charge left over spans 0.6 points over the
+       corners on vbn, against 18 with one step, and full code entered from 0 at fast_cold went from -4.2 to
+       -0.6 LSB; the memory of 0.6 to 1.4 LSB stands in signoff/pending (design notes 7.3 and 7.4).
+     - staircase bench, memory_lsb at slow_cold and fast_cold
    * - R23
      - The CI budget of the plan's second revision ignored its phases: the planted faults start only after
        the last row, and a model corner is one job, so the faults take at least 10 minutes whatever the

@@ -3,24 +3,15 @@
 # ============================================================================
 
 import argparse
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT   = Path(__file__).resolve().parents[1]
-KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
+from kit import CORNERS, MODELS, run_folder
 
-# name: (MOS section, resistor and capacitor section, supply, temperature)
-CORNERS = {
-    "typical":   ("mos_tt", "typ", 1.20,  25),
-    "slow_cold": ("mos_ss", "wcs", 1.08, -40),
-    "slow_hot":  ("mos_ss", "bcs", 1.08, 105),
-    "fast_cold": ("mos_ff", "bcs", 1.32, -40),
-}
+ROOT   = Path(__file__).resolve().parents[1]
+
 CELLS    = [f"t{k}" for k in range(1, 16)] + ["b8", "b4", "b2", "b1", "d1"]
 PROBE_HZ = 100e6
 NEXT     = 50e-15
@@ -101,12 +92,7 @@ def main():
 
     # run folder
     folder = args.output / "core_caps_run"
-    folder.mkdir(parents=True, exist_ok=True)
-    os.environ["PDK_ROOT"] = str(KIT.parent)
-    os.environ["PDK"] = KIT.name
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
+    run_folder(folder)
 
     # per corner, in fF
     for corner in args.corners:

@@ -3,14 +3,14 @@
 # ============================================================================
 
 import argparse
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from kit import KIT, MODELS, run_folder  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -18,8 +18,6 @@ sys.path.insert(0, str(ROOT))
 from post.carrier import crossing_share, edge_ps  # noqa: E402
 from post.waveform import crossings, read_table, window  # noqa: E402
 
-KIT      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS   = KIT / "libs.tech" / "ngspice" / "models"
 CELLS    = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 PERIOD   = 1 / 2.4e9
 SETTLING = 5
@@ -182,12 +180,7 @@ def main():
     name += f"_vddd{args.vddd:g}" if args.vddd else ""
     name += f"_duty{args.duty:g}" if args.duty != 0.5 else ""
     folder = args.output / name
-    folder.mkdir(parents=True, exist_ok=True)
-    os.environ["PDK_ROOT"] = str(KIT.parent)
-    os.environ["PDK"] = KIT.name
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
+    run_folder(folder)
 
     # simulation
     text = deck(folder, args.corner, args.case, args.driver, args.vddd, args.duty)

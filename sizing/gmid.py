@@ -3,17 +3,16 @@
 # ============================================================================
 
 import argparse
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from kit import MODELS, run_folder
+
 ROOT = Path(__file__).resolve().parents[1]
-KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+MOS_LIBRARY = MODELS / "cornerMOSlv.lib"
 
 # name: (model section, temperature)
 CORNERS = {
@@ -37,7 +36,7 @@ def instance(device, length, drain):
 def deck(section, temperature):
     lines = [
         "* gm/ID sweep",
-        f".lib {MODELS} {section}",
+        f".lib {MOS_LIBRARY} {section}",
         f".temp {temperature}",
         "vgs  gate  0  0",
         "",
@@ -152,12 +151,7 @@ def main():
 
     # run folder
     folder = args.output / "gmid_run"
-    folder.mkdir(parents=True, exist_ok=True)
-    os.environ["PDK_ROOT"] = str(KIT.parent)
-    os.environ["PDK"] = KIT.name
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
+    run_folder(folder)
 
     # tables per corner
     for corner in CORNERS:

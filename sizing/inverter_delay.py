@@ -3,16 +3,15 @@
 # ============================================================================
 
 import argparse
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from kit import MODELS, run_folder
+
 ROOT = Path(__file__).resolve().parents[1]
-KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+MOS_LIBRARY = MODELS / "cornerMOSlv.lib"
 
 # name: (model section, supply, temperature)
 CORNERS = {
@@ -31,7 +30,7 @@ def deck(section, supply, temperature, fanout):
     # sees an input edge and a load of its own fanout.
     lines = [
         "* inverter chain at one fanout",
-        f".lib {MODELS} {section}",
+        f".lib {MOS_LIBRARY} {section}",
         f".temp {temperature}",
         f"vdd    vdd    0  {supply}",
         f"vin    in0    0  pulse(0 {supply} 0.2n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})",
@@ -84,12 +83,7 @@ def main():
 
     # run folder
     folder = args.output / "inverter_run"
-    folder.mkdir(parents=True, exist_ok=True)
-    os.environ["PDK_ROOT"] = str(KIT.parent)
-    os.environ["PDK"] = KIT.name
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
+    run_folder(folder)
 
     # delay table
     rows = []

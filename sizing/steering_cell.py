@@ -3,25 +3,16 @@
 # ============================================================================
 
 import argparse
-import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT   = Path(__file__).resolve().parents[1]
-KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
+from kit import CORNERS, MODELS, run_folder
 
-# name: (MOS section, resistor and capacitor section, supply, temperature)
-CORNERS = {
-    "typical":   ("mos_tt", "typ", 1.20,  25),
-    "slow_cold": ("mos_ss", "wcs", 1.08, -40),
-    "slow_hot":  ("mos_ss", "bcs", 1.08, 105),
-    "fast_cold": ("mos_ff", "bcs", 1.32, -40),
-}
+ROOT   = Path(__file__).resolve().parents[1]
+
 UNITS      = 16
 FULL_SCALE = 5.1e-3
 LOAD       = 50.0
@@ -128,12 +119,7 @@ def main():
 
     # run folder
     folder = args.output / "steering_run"
-    folder.mkdir(parents=True, exist_ok=True)
-    os.environ["PDK_ROOT"] = str(KIT.parent)
-    os.environ["PDK"] = KIT.name
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
+    run_folder(folder)
 
     # one operating point per case
     cases = []

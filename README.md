@@ -104,20 +104,21 @@ and the datasheet, section 5, gives the supply power of each.
 | Block | Function |
 |---|---|
 | bias_gen | wide-swing cascode bias from the 100 µA reference; vbn from a 20-unit diode branch (0.4 mA) and vcas from a replica diode (0.1 mA), each with 10 pF of MIM |
-| lo_buffer | two chains of three inverters with cross-coupled alignment on the first two stages, from lo_in_p and lo_in_n to the 20 drivers |
-| cell_driver | one gated stage per phase, gp = NOR(lo_n, bit_n) and gn = NOR(lo_p, bit_n), whose input is the LO itself, so the LO load does not depend on the code; a small NMOS capacitor on the opposite phase cancels the LO's overlap kick on the gates of off cells |
-| core | the drawn core: 256 unit sources (10 µm by 1.2 µm, each group of 16 common-centroid with 4 units in each quadrant, one ring of dummies) and the cascode and switch pair of each of the 20 cells, in fingers of two units (cascode) and four units (switch); laid out by layout/core.py and simulated as extracted |
-| charge_comp | compensation channels driven by the inverted bit, which absorb the charge that a cell returns to vbn and vcas when it turns on |
+| lo_buffer | two inverting stages per phase with cross-coupled alignment, and an output NAND that makes each LO phase the OR of itself and a copy one inverter later, so the rising switch gate leads the falling one |
+| cell_driver | a gated NAND and a final inverter per slice and phase, gp = NOT NAND(bit, lo_p), in identical slices of 12.8 fF padded to whole slices, so every cell size has the same delay |
+| core | the drawn core: 256 unit sources (10 µm by 1.2 µm, each group of 16 common-centroid with 4 units in each quadrant, one ring of dummies) and the cascode (6 µm by 0.2 µm a unit) and switch pair (1.0 µm by 0.13 µm a unit) of each of the 20 cells, in fingers of two units (cascode) and four units (switch); laid out by layout/core.py and simulated as extracted |
+| charge_comp | compensation channels on vbn and vcas, stepped between vss and the levels of comp_levels as the cell switches, which absorb the charge that a cell returns to the bias lines when it turns on |
+| comp_levels | a replica branch of 24 units (unit, cascode and switch at array density, gate at vddd) whose array drain and tail are the two levels of the compensation, each with 5 pF of MIM |
 | load_pair | two rppd resistors of 50 Ω from vdda |
 | decoder | registered binary-to-thermometer decoder in SystemVerilog; the binary bits are registered on the same edge |
 
 The charge compensation is what lets the array switch whole cells off. An off cell carries no current, so its
 units and cascode sit in triode, and turning it on returns their channel charge onto the bias lines. Without
 compensation a step from code 0 to 128 left the output 7.3 LSB high in the window where the staircase measures
-it (typical, schematic of an earlier circuit, design notes 2.4). Each switching cell therefore drives, from its
-inverted bit, NMOS channels sized at a fixed share of its own unit and cascode area, which form as the cell
-turns on and take up about the same charge. Part of that charge is overlap charge, which scales with vddd, so
-the balance does not hold over the corners (design notes 2.21).
+it (typical, schematic of an earlier circuit, design notes 2.4). The cell's charge has two parts, set by its
+array drain (a bias level) and by its tail (vddd less the switch's V_GS), so each switching cell steps
+compensating channels between vss and a replica of each level, and the balance follows the corners (design
+notes 7.3).
 
 ## 4 Repository
 
