@@ -98,7 +98,7 @@ sign-off configuration.
 
 The table gives every row of the specification with the worst figure at each corner and, in parentheses, its
 margin to the limit (negative where the row is missed). It was written by doc/datasheet.py from the values of
-the whole CI run on commit 28af132 (`.ci/run` in a fresh clone). The transistor benches simulate the whole
+the whole CI run on commit 3aa5ac7 (`.ci/run` in a fresh clone). The transistor benches simulate the whole
 circuit with the core extracted from its layout (capacitance only) and every other block from its schematic.
 The static rows are the worst of 30 mismatch samples per corner. The model rows come from the real-number model
 fitted at each corner from the extracted core, the logic row from the RTL, and the slack and route rows from the
@@ -106,18 +106,18 @@ routed decoder, whose own flow times the slow and fast Liberty corners.
 
 .. include:: datasheet_rows.rst
 
-The function row is missed at slow_hot and fast_cold, and the AM-PM stretch goal at typical, slow_cold and
-fast_cold. Section 11 gives the causes.
+The function row is missed at slow_hot and slow_cold, the AM-AM INL row of the model at the slow corners, and
+the AM-PM stretch goal at every corner. Section 11 gives the causes.
 
 5 Supply power
 ==============
 
-At typical and full code the IP draws 17.80 mW (carrier bench, CI run on commit 28af132, extracted core),
+At typical and full code the IP draws 17.66 mW (carrier bench, CI run on commit 3aa5ac7, extracted core),
 against the limit of 18 mW. The table splits it by block over the same window, the last full-code sample. The
 split comes from a diagnostic copy of that run's carrier deck at typical, run outside signoff, in which
-bias_gen and lo_buffer were fed through their own 0 V probes inside the top; its total equals the carrier
-bench's. The drivers' share is the rest of vddd, and the bench's reference current is counted on vdda as the
-carrier bench counts it.
+bias_gen, comp_levels and lo_buffer were fed through their own 0 V probes inside the top; its total equals the
+carrier bench's. The drivers' share is the rest of vddd, and the bench's reference current is counted on vdda
+as the carrier bench counts it.
 
 .. list-table::
    :header-rows: 1
@@ -129,37 +129,39 @@ carrier bench counts it.
      - Power
    * - Array and load pair
      - vdda
-     - 5.29 mA
+     - 5.30 mA
      - 6.35 mW
    * - bias_gen
      - vdda
      - 0.56 mA
      - 0.67 mW
+   * - comp_levels
+     - vdda
+     - 0.49 mA
+     - 0.59 mW
    * - Reference current, returned to vdda
      - vdda
      - 0.10 mA
      - 0.12 mW
    * - lo_buffer
      - vddd
-     - 3.45 mA
-     - 4.14 mW
+     - 2.90 mA
+     - 3.48 mW
    * - Drivers, charge compensation and bit buffers
      - vddd
-     - 5.43 mA
-     - 6.52 mW
+     - 5.37 mA
+     - 6.45 mW
    * - Total
      -
      -
-     - 17.80 mW
+     - 17.66 mW
 
-The LO buffer and the drivers take 10.66 mW. Charging the switch gates and their wiring alone takes about 3.3 mW
-by estimate: the 1.5 fF per unit and 5 fF of stub per cell that the drivers are sized for, on each of the two
-phases, is about 0.48 pF a phase, and 2 · C · V² · f at 1.2 V and 2.4 GHz gives 3.3 mW. The rise of the gated
-stage passes two PMOS in series, so the LO drives about twice the gate that an inverter would need, and the LO
-buffer is the largest single consumer (design notes 2.23). The total meets the 18 mW row with 0.20 mW to spare,
-short of the project's aim of 16.5 mW, which is listed in signoff/pending.
+vddd takes 9.93 mW against the 9.4 mW of the plan, and the whole 17.66 mW meets the 18 mW row with 0.34 mW to
+spare, short of the project's aim of 16.5 mW, which is listed in signoff/pending. The drivers charge their
+switch gates through a final inverter of fanout near 2.5, and the LO buffer drives the gated NANDs of all 20
+drivers and the widened LO phases (design notes 7.1).
 
-The supply power at full code is 13.93, 13.99 and 21.24 mW at slow_cold, slow_hot and fast_cold. The
+The supply power at full code is 13.88, 13.91 and 20.95 mW at slow_cold, slow_hot and fast_cold. The
 specification sets the limit at typical only.
 
 6 Static performance
@@ -167,7 +169,7 @@ specification sets the limit at typical only.
 
 Static DNL and INL are taken from one output side's DC current with the LO held high, over all 256 codes,
 against the end-point line. The table gives the worst of 30 mismatch samples at each corner (static bench, CI
-run on commit 28af132, extracted core).
+run on commit 3aa5ac7, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -189,9 +191,10 @@ run on commit 28af132, extracted core).
      - 0.290
      - 0.346
 
-A longer record of 300 samples at slow_cold (`make static300`, extracted core, run once on commit 16793f6, whose
-circuits and static bench differ from commit 28af132 only in comments) read at most 0.432 LSB of DNL and 0.591
-LSB of INL, and no sample failed either row.
+A longer record of 300 samples at slow_cold (`make static300`, extracted core, run once on commit 16793f6) read
+at most 0.432 LSB of DNL and 0.591 LSB of INL, and no sample failed either row. That record was made on the
+first revision's circuit, whose unit array is the same but whose drivers, cascodes, switches and compensation
+differ, and it was not run again on this design.
 
 The figure shows the DNL and INL of the sample whose worst figure stands closest to its limit in the same CI
 run.
@@ -204,7 +207,7 @@ run.
 
 The carrier bench holds full code for three samples and code 0 for two. Output power is the fundamental of
 outp − outn across the corner's load pair, and leakage is the code-0 fundamental against the full-code one. The
-table gives the figures at each corner (carrier bench, CI run on commit 28af132, extracted core).
+table gives the figures at each corner (carrier bench, CI run on commit 3aa5ac7, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -216,15 +219,15 @@ table gives the figures at each corner (carrier bench, CI run on commit 28af132,
      - slow_hot
      - fast_cold
    * - Output power at full code, dBm (limit -4)
-     - -0.25
-     - -0.12
-     - -0.85
-     - -0.71
+     - -0.88
+     - -0.89
+     - -1.58
+     - -1.32
    * - Carrier leakage at code 0, dBc (limit -40)
-     - -61.2
-     - -61.9
-     - -61.8
-     - -62.4
+     - -75.1
+     - -72.1
+     - -70.3
+     - -78.7
    * - Load pair, Ω
      - 100.0
      - 108.8
@@ -233,9 +236,11 @@ table gives the figures at each corner (carrier bench, CI run on commit 28af132,
 
 The staircase bench steps the code from 8 to 255 in 16 steps, one 16-cycle sample each, and reads the last 8
 LO cycles of each sample. AM-PM is the largest phase of a step against code 255, and the amplitude error is the
-largest distance of a step from the line through zero and code 255. After the staircase the bench enters code
-128 from 255 and from a settled 0, and full code from 0, and these count in the amplitude error too. The table
-gives them at each corner (staircase bench, CI run on commit 28af132, extracted core).
+largest distance of a step from the line through zero and code 255. After the staircase the bench enters code 8
+from the staircase's full code, full code from a 0 held for two samples, and code 128 from 255 and from a
+settled 0, and these count in the amplitude error too. The memory is the largest distance of such an entry from
+the same code on the rising staircase (code 128 against the staircase interpolated between 123 and 140). The
+table gives them at each corner (staircase bench, CI run on commit 3aa5ac7, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -247,33 +252,50 @@ gives them at each corner (staircase bench, CI run on commit 28af132, extracted 
      - slow_hot
      - fast_cold
    * - AM-PM, degrees (limit 8, stretch 3)
-     - 3.72
-     - 3.13
-     - 2.18
-     - 3.05
+     - 6.16
+     - 6.30
+     - 5.29
+     - 3.59
    * - Amplitude error, LSB (limit 2)
-     - 0.63
-     - 1.93
-     - 2.34
-     - 3.70
-   * - Code 128 entered from 255, LSB
+     - 0.78
+     - 2.33
+     - 2.75
+     - 1.52
+   * - Largest error of the rising staircase, LSB
+     - -0.78
+     - +1.61
+     - +1.95
+     - -1.39
+   * - Memory of the large steps, LSB
+     - 0.33
+     - 0.78
+     - 0.84
+     - 0.95
+   * - Code 8 entered from 255, LSB
+     - -0.13
+     - +0.11
+     - +0.06
+     - -0.14
+   * - Code 255 entered from a settled 0, LSB
+     - -0.33
      - -0.63
-     - +1.93
-     - +0.69
-     - -0.83
-   * - Code 128 entered from 0, LSB
-     - +0.45
-     - +1.86
-     - +2.34
-     - -1.74
-   * - Code 255 entered from 0, LSB
-     - +0.08
-     - -0.91
-     - +1.96
-     - -3.70
+     - +0.79
+     - -0.95
+   * - Code 128 entered from 255, LSB
+     - -0.48
+     - +2.33
+     - +2.70
+     - -1.42
+   * - Code 128 entered from a settled 0, LSB
+     - -0.61
+     - +1.84
+     - +2.75
+     - -1.52
 
-The two entries to code 128 differ by up to 1.65 LSB (slow_hot), which is the bias memory of the circuit. The
-model of section 8 is static and carries none of it.
+The rising staircase bows by up to +1.95 LSB at the slow corners and -1.39 LSB at fast_cold, a compression of
+the output that grows with its swing, and code 128, which holds no binary cell, sits up to a further 0.8 LSB
+from the staircase interpolated at it (design notes 7.4). The model of section 8 is static and carries no
+memory.
 
 .. image:: staircase_steps.png
    :width: 90%
@@ -299,7 +321,7 @@ turns on, stays in its phasor. The compression is fitted from codes 32, 64, 96, 
 15, 127 and 240 stay out of the fit as a check. A separate whole-circuit run through the decoder holds code 255
 for three samples, and the model's code 255 is compared with it. The 256-code sweep then runs in Icarus through
 the decoder, and the AM-AM INL (end-point) and the full-code error come from that run. The table gives the
-figures at each corner (model bench, CI run on commit 28af132, fitted from the extracted core).
+figures at each corner (model bench, CI run on commit 3aa5ac7, fitted from the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -311,31 +333,31 @@ figures at each corner (model bench, CI run on commit 28af132, fitted from the e
      - slow_hot
      - fast_cold
    * - AM-AM INL over 256 codes, LSB (limit 2)
-     - 0.43
-     - 1.52
-     - 1.25
-     - 1.99
+     - 0.87
+     - 1.86
+     - 2.34
+     - 1.49
    * - Full-code error against the transistors, dB (limit 0.5)
-     - 0.023
-     - 0.011
-     - 0.036
-     - 0.015
+     - 0.009
+     - 0.004
+     - 0.014
+     - 0.012
    * - Worst error at codes 15, 127 and 240, LSB
-     - 0.18
-     - 0.26
-     - 0.33
-     - 0.16
+     - 0.07
+     - 0.41
+     - 0.32
+     - 0.06
    * - AM-PM over codes 8 to 255, degrees
-     - 4.42
-     - 3.15
-     - 2.15
-     - 3.95
+     - 6.39
+     - 6.85
+     - 5.77
+     - 3.88
 
 .. image:: model_amam_ampm.png
    :width: 90%
 
-At fast_cold the codes of the model transient carry the bias memory of their rising steps, and the AM-AM INL
-of 1.99 LSB depends on the order of the compression fit by more than its margin (section 11).
+The model's INL bows like the staircase (section 7): the codes deliver up to 2.1% less per code at full scale
+than near code 64 at slow_hot, and the bow grows with the crossing of the switch gates (design notes 7.4).
 
 9 Decoder
 =========
@@ -370,9 +392,9 @@ routing, with the slow and fast Liberty and a 5% derate (flow bench, CI run on c
 
 The drawn core holds the 256 unit sources (each group of 16 common-centroid, with one ring of dummies) and the
 cascode and switch pair of each of the 20 cells, with their tail, gate and output wiring. It measures 217.4 µm
-by 119.2 µm (25,914 µm²), has no DRC error and matches its schematic in LVS (signoff/core.toml in the CI run on
-commit 28af132). The routed decoder measures 95 µm by 95 µm. The bias generator, LO buffer, drivers, charge
-compensation and load pair are not drawn yet, so the area of the whole IP is not known. Area is reported only.
+by 113.6 µm (24,697 µm²), has no DRC error and matches its schematic in LVS (signoff/core.toml in the CI run on
+commit 3aa5ac7). The routed decoder measures 95 µm by 95 µm. The bias generator, LO buffer, drivers, charge
+compensation with its levels and load pair are not drawn yet, so the area of the whole IP is not known. Area is reported only.
 
 .. image:: core_layout.png
    :width: 90%
@@ -380,21 +402,21 @@ compensation and load pair are not drawn yet, so the area of the whole IP is not
 11 Limits
 =========
 
-The amplitude error of the staircase exceeds the 2 LSB row at slow_hot (2.34 LSB) and fast_cold (3.70 LSB).
-At fast_cold full code entered from 0 reads 3.70 LSB low, because the charge compensation carries overlap
-charge that scales with vddd and over-compensates at 1.32 V. At slow_hot the rising staircase bows by up to
-1.95 LSB at mid codes. The AM-PM stretch goal of 3° is missed at typical, slow_cold and fast_cold.
-
-At fast_cold the same bias memory, with a time constant near 5.6 ns, reaches the codes of the model transient.
-The model's AM-AM INL there is 1.99 LSB with the second-order compression, and a run of the earlier model
-bench read 1.94, 1.09 and 1.49 LSB with a compression of second, first and third order. The row is met there
-only within that spread.
+The amplitude error of the staircase exceeds the 2 LSB row at slow_hot (2.75 LSB) and slow_cold (2.33 LSB). The
+memory of large steps is within 0.33 to 0.95 LSB at every corner since the compensation has two parts. What
+remains is a compression of the output that grows with its swing: at the slow corners the rising staircase bows
+by up to +1.95 LSB and code 128 reads up to 0.8 LSB above it. The same compression sets the model's AM-AM INL,
+which exceeds its 2 LSB row at slow_hot (2.34 LSB) and comes within 0.14 LSB of it at slow_cold (1.86 LSB), and
+its quadrature part
+sets the AM-PM of up to 6.3°, so the AM-PM stretch goal of 3° is missed at every corner. It grows with the
+crossing of the switch gates (design notes 7.4).
 
 The design checks below are not met, and each is listed in signoff/pending. The switch-gate edges at slow_hot
-are 105 ps rising and 96 ps falling against the plan's 60 ps. The switch gates cross at 47 to 51% of vddd
-rather than 85%, so the cascode margin dips to -94 mV at slow_cold and -127 mV at slow_hot over an LO cycle.
-With the LO at 45% or 55% duty at slow_hot, Pout falls by 1.4 dB. At slow_cold with vddd at 1.02 V the switch
-gates fall only to 18% of vddd.
+are 73 ps rising and 69 ps falling against the plan's 60 ps, and the gates cross at 79% of vddd there against
+82%. The cascode margin stays within the plan's limits over the cycle but reaches only +32 mV with the gate at
+its top at slow_cold, against +50 mV. With the LO at 45% or 55% duty at slow_hot Pout falls by 3.3 dB, to
+-4.86 dBm, and at slow_cold with vddd at 1.02 V the switch gates stay above 90% of vddd and Pout falls to
+-10.3 dBm, so the IP needs an LO closer to 50% duty than 45 to 55% and its supply within the specified range; the duty that it tolerates was not measured.
 
 The project must be checked out under a path in lower case, because ngspice lowers the case of the decoder's
 co-simulation path.
@@ -404,8 +426,8 @@ co-simulation path.
 
 The plan's review findings set design checks beside the rows. No limit of the specification applies to them,
 and the ones not met are listed in signoff/pending. The table gives their figures at typical and at the other
-corners (carrier and staircase benches, CI run on commit 28af132, extracted core). The entries to code 128 and
-to full code that findings R10 and R13 add are in the staircase table of section 7.
+corners (carrier and staircase benches, CI run on commit 3aa5ac7, extracted core). The entries of large steps
+that findings R10, R13 and R22 add are in the staircase table of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -417,33 +439,53 @@ to full code that findings R10 and R13 add are in the staircase table of section
      - Plan
      - Bench
    * - vbn drift over the Pout window (R1)
-     - 0.0003 mV
-     - at most 0.140 mV (slow_hot)
+     - 0.048 mV
+     - at most 0.029 mV
      - at most 1 mV
      - carrier
-   * - Least cascode margin over an LO cycle (R2)
-     - +41 mV
-     - -95 mV (slow_cold), -127 mV (slow_hot), +247 mV (fast_cold)
-     - positive (not met)
+   * - Least cascode margin over an LO cycle (R19)
+     - +110 mV
+     - +0.1 mV (slow_cold), -8.6 mV (slow_hot), +289 mV (fast_cold)
+     - at least -50 mV
      - carrier
-   * - Lowest crossing of gp and gn (R2)
-     - 49.9%
-     - 47.4 to 50.5%
-     - at least 85% (not met)
+   * - Share of an LO cycle with a negative cascode margin (R19)
+     - 0%
+     - 0% (slow_cold), 17.2% (slow_hot), 0% (fast_cold)
+     - at most 20%
      - carrier
-   * - Switch gates' low and high level, share of vddd
-     - -0.1 and 100.4%
-     - 6.4 and 90.5% (slow_hot)
+   * - Cascode margin with a gate at its top (R19)
+     - +170 mV
+     - +31.8 mV (slow_cold), +24.6 mV (slow_hot), +346 mV (fast_cold)
+     - at least +50 mV at slow_cold (not met)
+     - carrier
+   * - Largest swing of a tail over an LO cycle
+     - 143 mV
+     - 131 mV (slow_cold), 121 mV (slow_hot), 131 mV (fast_cold)
      -
      - carrier
+   * - Lowest crossing of gp and gn (R19)
+     - 71.8%
+     - 81.1% (slow_cold), 79.2% (slow_hot), 71.2% (fast_cold)
+     - at least 82% at the slow corners (not met)
+     - carrier
+   * - Switch gates' low and high level, share of vddd
+     - -3.0 and 104.2%
+     - 9.9 and 104.7% (slow_hot)
+     -
+     - carrier
+   * - Switch-gate 20 to 80% edges (R20)
+     - 45.8 ps rise, 41.3 ps fall
+     - 73.4 ps rise, 69.3 ps fall (slow_hot)
+     - at most 60 ps at slow_hot (not met)
+     - carrier
    * - Largest phase that the code-0 leakage can give code 8 (R3)
-     - 1.59°
-     - at most 1.48°
+     - 0.32°
+     - at most 0.56°
      -
      - carrier
    * - Phase at code 8 (R3)
-     - 3.61°
-     - 2.18 to 3.13°
+     - 6.16°
+     - 3.59 to 6.30°
      -
      - staircase
    * - vddd minimum during the staircase (R4)
@@ -452,17 +494,12 @@ to full code that findings R10 and R13 add are in the staircase table of section
      -
      - staircase
    * - Spread of the lo_p arrival over the steps (R4)
-     - 0.17 ps
-     - at most 0.51 ps (slow_hot)
+     - 0.49 ps
+     - at most 2.99 ps (slow_hot)
      -
      - staircase
-   * - Switch-gate 20 to 80% edges (R5)
-     - 65.7 ps rise, 58.9 ps fall
-     - 105.3 ps rise, 96.4 ps fall (slow_hot)
-     - at most 60 ps at slow_hot (not met)
-     - carrier
    * - Largest drain-gate and drain-source voltage of a switch (R16)
-     - 1.30 and 1.29 V
+     - 1.32 and 1.29 V
      - 1.48 and 1.46 V (fast_cold)
      - at most 1.65 V, the kit's rating
      - carrier

@@ -2483,3 +2483,49 @@ crossing at slow_hot by 2.8 points. Neither the function row nor the AM-AM INL r
 and both stand in signoff/pending. The levers left are the switch's length (a longer switch lowers the DIBL and
 raises V_GS, which takes from the cascode margin), a lead set as a share of the period, and the cells' output
 admittance at 2.4 GHz, set by the tails.
+
+7.5 Margin probes
+-----------------
+
+The probes below ran on the carrier bench on commit 3aa5ac7, the design of the final CI run, with the extracted
+core, outside CI and during that run's last rows. Each changed one parameter of the bench with --at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 20 18
+
+   * - Case
+     - Pout
+     - Change from 50%
+     - Gate low / high
+     - Crossing
+   * - slow_hot, lo_duty 0.50 (CI run)
+     - -1.58 dBm
+     -
+     - 9.9 / 104.7%
+     - 79.2%
+   * - slow_hot, lo_duty 0.45
+     - -4.86 dBm
+     - -3.28 dB
+     - -2.2 / 101.6%
+     - 83.0%
+   * - slow_hot, lo_duty 0.55
+     - -4.84 dBm
+     - -3.26 dB
+     - 73.6 / 104.6%
+     - 83.5%
+   * - slow_cold, vddd 1.02 V
+     - -10.29 dBm
+     -
+     - 90.6 / 104.9%
+     - 99.2%
+
+Every case fails. At 55% duty one pair of gates falls only to 73.6% of vddd, because the LO buffer widens each
+phase by a fixed inverter delay and a duty error takes the narrow phase's low time down to less than the edges
+need. At 45% the gates swing from rail to rail and Pout falls by as much; the waveforms of that run were not
+read further, so its cause is not known. At 1.02 V the
+slower inverters widen the phases until they never fall, and the gates stay above 90% of vddd, so the switches
+never turn off and Pout falls by about 9 dB. The first revision's driver lost 1.43 and 1.44 dB at 45% and 55%
+duty and still switched at 1.02 V (section 2.24), so the lead made the circuit less tolerant of the LO and of
+the supply. The staircase at 45% duty was not run. A lead set as a share of the LO period, or limited by the
+narrow phase's own width, is what these cases need.

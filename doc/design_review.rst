@@ -34,7 +34,8 @@ which is now built.
        cascode cuts off twice per LO cycle.
      - medium-high
      - Drivers with a fast rise and a slow fall, crossing at 85% of vddd or higher. The single-stage driver
-       crosses at 47 to 51%, and the margin is negative at the ss corners (listed as pending).
+       crossed at 47 to 51% with a negative margin at the ss corners; the lead driver of R19 crosses at 79 to
+       81% there, and the margin stays within the limits of R19.
      - carrier bench, tail_margin_mv and gate_cross_pct
    * - R3
      - The code-0 phasor adds to every code. At -50 dBc it is 5.8° at code 8 in quadrature.
@@ -195,7 +196,7 @@ which is now built.
      - A Pout floor of -3.5 dBm cannot hold at fast_cold, where an ideal square wave gives -3.19 dBm and the
        edges and the output pole take 0.25 and 0.15 dB.
      - medium
-     - The floor is -3.7 dBm with the losses booked. The redesign's Pout is -0.9 to -1.6 dBm at every corner,
+     - The floor is -3.7 dBm with the losses booked. The redesign's Pout is -0.88 to -1.58 dBm over the corners,
        because the tails' charge still adds to the fundamental. The conducting output holds 360 to 389 fF with
        the bench's 50 fF against the 270 fF booked (listed as pending, design notes 7.2).
      - carrier bench, pout_dbm at fast_cold, and the extracted output capacitance per side
