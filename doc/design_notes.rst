@@ -2420,6 +2420,11 @@ extracted redrawn core, one run a corner).
      - 2.32 (memory 0.71)
      -
      - 1.46 (memory 0.62)
+   * - built: share 0.429 and the 8/16 µm lead, CI run on commit 3aa5ac7
+     - 0.78 (memory 0.33)
+     - 2.33 (memory 0.78)
+     - 2.75 (memory 0.84)
+     - 1.52 (memory 0.95)
 
 The two-part compensation took the memory at fast_cold from 4.2 to 0.6 LSB. A 2% lower vbn share moved full
 code entered from 0 by about +0.8 LSB at both cold corners, so the share 0.429 of the built design sits between

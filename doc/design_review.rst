@@ -207,7 +207,8 @@ which is now built.
      - Two parts per cell, channels stepped between 0 and the array-drain level and between 0 and a replica
        tail, from a 24-unit level branch. The share of the turn-on charge left over spans 0.6 points over the
        corners on vbn, against 18 with one step, and full code entered from 0 at fast_cold went from -4.2 to
-       -0.6 LSB; the memory of 0.6 to 1.4 LSB stands in signoff/pending (design notes 7.3 and 7.4).
+       -0.95 LSB in the CI run on commit 3aa5ac7; the memory of 0.33 to 0.95 LSB stands in
+       signoff/pending (design notes 7.3 and 7.4).
      - staircase bench, memory_lsb at slow_cold and fast_cold
    * - R23
      - The CI budget of the plan's second revision ignored its phases: the planted faults start only after
