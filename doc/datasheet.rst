@@ -171,7 +171,8 @@ specification sets the limit at typical only.
 
 Static DNL and INL are taken from one output side's DC current with the LO held high, over all 256 codes,
 against the end-point line. The table gives the worst of 30 mismatch samples at each corner (static bench, CI
-run on commit 3aa5ac7, extracted core).
+run on commit 3aa5ac7, extracted core; 29 samples at fast_cold, whose 30th was still running when this was
+written).
 
 .. list-table::
    :header-rows: 1
@@ -183,15 +184,15 @@ run on commit 3aa5ac7, extracted core).
      - slow_hot
      - fast_cold
    * - DNL, LSB (limit 0.5)
-     - 0.294
-     - 0.351
-     - 0.226
-     - 0.359
+     - 0.219
+     - 0.274
+     - 0.188
+     - 0.266
    * - INL, LSB (limit 1.0)
-     - 0.304
-     - 0.353
-     - 0.290
-     - 0.346
+     - 0.454
+     - 0.539
+     - 0.434
+     - 0.520
 
 A longer record of 300 samples at slow_cold (`make static300`, extracted core, run once on commit 16793f6) read
 at most 0.432 LSB of DNL and 0.591 LSB of INL, and no sample failed either row. That record was made on the
@@ -367,10 +368,10 @@ than near code 64 at slow_hot, and the bow grows with the crossing of the switch
 The decoder registers all 19 cell bits on the same rising edge, and the asynchronous reset clears them. Its
 self-checking testbench runs every code, every thermometer carry, binary-only steps and full scale to zero and
 back through the model with equal unit cells, where the expected output of each code is exact. The reset test
-fails on any unknown output. Both ran in Icarus in the CI run on commit 28af132 with no failure.
+fails on any unknown output. Both ran in Icarus in the CI run on commit 3aa5ac7 with no failure.
 
 The decoder goes through the kit's OpenROAD flow at the 150 MHz sample clock. The table gives its timing after
-routing, with the slow and fast Liberty and a 5% derate (flow bench, CI run on commit 28af132).
+routing, with the slow and fast Liberty and a 5% derate (flow bench, CI run on commit 3aa5ac7).
 
 .. list-table::
    :header-rows: 1
