@@ -98,9 +98,7 @@ sign-off configuration.
 
 The table gives every row of the specification with the worst figure at each corner and, in parentheses, its
 margin to the limit (negative where the row is missed). It was written by doc/datasheet.py from the values of
-the whole CI run on commit 28af132, the first revision's circuit, and was not written again, because the CI run
-on commit 3aa5ac7 had not finished its rows when this was written; the rows of this design are in the README,
-section 1, and in sections 5 to 8 below. The transistor benches simulate the whole
+the whole CI run on commit 3aa5ac7 (`.ci/run` in a fresh clone). The transistor benches simulate the whole
 circuit with the core extracted from its layout (capacitance only) and every other block from its schematic.
 The static rows are the worst of 30 mismatch samples per corner. The model rows come from the real-number model
 fitted at each corner from the extracted core, the logic row from the RTL, and the slack and route rows from the
@@ -171,8 +169,7 @@ specification sets the limit at typical only.
 
 Static DNL and INL are taken from one output side's DC current with the LO held high, over all 256 codes,
 against the end-point line. The table gives the worst of 30 mismatch samples at each corner (static bench, CI
-run on commit 3aa5ac7, extracted core; 29 samples at fast_cold, whose 30th was still running when this was
-written).
+run on commit 3aa5ac7, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +196,8 @@ at most 0.432 LSB of DNL and 0.591 LSB of INL, and no sample failed either row. 
 first revision's circuit, whose unit array is the same but whose drivers, cascodes, switches and compensation
 differ, and it was not run again on this design.
 
-The figure shows the DNL and INL of the sample whose worst figure stood closest to its limit in the CI run on
-commit 28af132, the first revision's circuit; it was not drawn again for this design.
+The figure shows the DNL and INL of the sample whose worst figure stands closest to its limit in the same CI
+run.
 
 .. image:: static_worst.png
    :width: 60%

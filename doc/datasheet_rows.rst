@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.py from the values of the whole CI run on commit 28af132; do not edit.
+.. Written by doc/datasheet.py from the values of the whole CI run on commit 3aa5ac7; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -13,80 +13,80 @@
      - Source
    * - function_typical
      - at most 2 LSB
-     - 0.633 (+1.37)
+     - 0.778 (+1.22)
      -
      -
      -
      - whole circuit, extracted core
    * - function
      - at most 2 LSB
-     - 0.633 (+1.37)
-     - 1.93 (+0.0742)
-     - 2.34 (-0.342)
-     - 3.7 (-1.7)
+     - 0.778 (+1.22)
+     - 2.33 (-0.332)
+     - 2.75 (-0.755)
+     - 1.52 (+0.484)
      - whole circuit, extracted core
    * - dnl
      - at most 0.5 LSB
-     - 0.294 (+0.206)
-     - 0.351 (+0.149)
-     - 0.226 (+0.274)
-     - 0.359 (+0.141)
+     - 0.219 (+0.281)
+     - 0.274 (+0.226)
+     - 0.188 (+0.312)
+     - 0.266 (+0.234)
      - whole circuit, extracted core, 30 mismatch samples
    * - inl
      - at most 1 LSB
-     - 0.304 (+0.696)
-     - 0.353 (+0.647)
-     - 0.29 (+0.71)
-     - 0.346 (+0.654)
+     - 0.454 (+0.546)
+     - 0.539 (+0.461)
+     - 0.434 (+0.566)
+     - 0.52 (+0.48)
      - whole circuit, extracted core, 30 mismatch samples
    * - pout
      - at least -4 dBm
-     - -0.249 (+3.75)
-     - -0.117 (+3.88)
-     - -0.849 (+3.15)
-     - -0.71 (+3.29)
+     - -0.877 (+3.12)
+     - -0.887 (+3.11)
+     - -1.58 (+2.42)
+     - -1.32 (+2.68)
      - whole circuit, extracted core
    * - carrier_leak
      - at most -40 dBc
-     - -61.2 (+21.2)
-     - -61.9 (+21.9)
-     - -61.8 (+21.8)
-     - -62.4 (+22.4)
+     - -75.1 (+35.1)
+     - -72.1 (+32.1)
+     - -70.3 (+30.3)
+     - -78.7 (+38.7)
      - whole circuit, extracted core
    * - supply_power
      - at most 18 mW
-     - 17.8 (+0.201)
+     - 17.7 (+0.336)
      -
      -
      -
      - whole circuit, extracted core
    * - ampm
      - at most 8 deg
-     - 3.72 (+4.28)
-     - 3.13 (+4.87)
-     - 2.18 (+5.82)
-     - 3.05 (+4.95)
+     - 6.16 (+1.84)
+     - 6.3 (+1.7)
+     - 5.29 (+2.71)
+     - 3.59 (+4.41)
      - whole circuit, extracted core
    * - ampm_stretch (stretch)
      - at most 3 deg
-     - 3.72 (-0.723)
-     - 3.13 (-0.127)
-     - 2.18 (+0.818)
-     - 3.05 (-0.0486)
+     - 6.16 (-3.16)
+     - 6.3 (-3.3)
+     - 5.29 (-2.29)
+     - 3.59 (-0.594)
      - whole circuit, extracted core
    * - amam_inl
      - at most 2 LSB
-     - 0.433 (+1.57)
-     - 1.52 (+0.478)
-     - 1.25 (+0.752)
-     - 1.99 (+0.00547)
+     - 0.868 (+1.13)
+     - 1.86 (+0.143)
+     - 2.34 (-0.34)
+     - 1.49 (+0.509)
      - model fitted from the extracted core
    * - model_agreement
      - at least 0 and at most 0.5 dB
-     - 0.0233 (+0.477)
-     - 0.011 (+0.489)
-     - 0.0359 (+0.464)
-     - 0.0153 (+0.485)
+     - 0.00924 (+0.491)
+     - 0.00357 (+0.496)
+     - 0.0139 (+0.486)
+     - 0.0116 (+0.488)
      - model fitted from the extracted core
    * - logic_bench
      - at most 0

@@ -22,8 +22,7 @@ gate is the AND of its cell's bit with the LO, so an off cell carries no current
 The table gives each row of the specification with its figure at typical and at its worst corner. Every figure
 comes from the whole CI run on commit 3aa5ac7 (section 5). The transistor benches simulate the whole circuit
 with the core extracted from its layout (capacitance only) and every other block from its schematic. The static
-rows take the worst of 30 mismatch samples per corner (29 at fast_cold, whose 30th sample was still running
-when this was written), and the model rows come from the real-number model fitted
+rows take the worst of 30 mismatch samples per corner, and the model rows come from the real-number model fitted
 at each corner from the extracted core. The group-current row is judged on the drawn core alone
 (signoff/core.toml). The datasheet (doc/datasheet.rst) gives every corner, the supply power by block, the curves
 and the design checks.
