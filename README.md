@@ -156,16 +156,18 @@ circuit, against the budget of the sokmix architecture, section 9.
 | Bench | typical | slow_cold | slow_hot | fast_cold | Four corners | Budget |
 |---|---|---|---|---|---|---|
 | Staircase | 27.7 | 27.1 | 26.2 | 28.3 | 109.3 | at most 22 a corner, started first |
-| Static, 30 samples a corner | 153.4 | 69.0 | 43.1 | over 110 | over 375 | at most 35 s a sample, 70 in all |
+| Static, 30 samples a corner | 153.4 | 69.0 | 43.1 | 100.7 | 366.3 | at most 35 s a sample, 70 in all |
 | Model, cells and reference | 9.3 | 9.4 | 9.2 | 9.7 | 37.6 | at most 8 a corner |
 | Carrier | 5.7 | 5.4 | 5.3 | 5.6 | 22.0 | at most 6 a corner |
 | Group currents of the drawn core, 30 samples a corner | 2.9 | 5.3 | 2.5 | 7.6 | 18.3 |  |
 
 The static samples fall back to gmin stepping at 6 to 33 codes each in the samples read, with the new drivers and compensation,
 against one or two before, so they took 1.4 to 5.1 CPU minutes a sample, and one sample at fast_cold (sample
-24) was still in its sweep after more than 20 CPU minutes with about 60 fallbacks. At the time this was written
-the run had been going for 81 minutes with that sample left, and its planted faults had not started, so the
-whole run's time, its faults and the verdict of signoff/sokmix.toml are not given here. The budgets of 50
+24) took 27.6 CPU minutes with 74 fallbacks. The whole run took 98 minutes and
+622 CPU minutes and exited with a failure: signoff/sokmix.toml ended SIGNOFF FAIL, with the function and AM-AM
+INL rows open as listed and two of its three planted faults caught. The third, binary_bits_swapped, aims at the
+AM-AM INL row, which fails at slow_hot without the fault, so signoff reported that it can catch nothing there;
+signoff/pending now lists it as signoff asks, and that commit was not run through CI again. The budgets of 50
 minutes and 320 CPU minutes are missed by far, and the static bench, the staircase and the model bench are each
 over their budgets (listed as pending). Design notes 6.9 gives the history of the earlier timed runs, which took
 40.8 to 52.2 minutes and 304 to 384 CPU minutes on the first revision's circuit.
